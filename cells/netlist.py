@@ -1,0 +1,110 @@
+import os
+import sys
+import tomllib
+from pathlib import Path
+
+MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
+BODY = {"nmos": "iovss", "pmos": "iovdd"}
+
+
+class NetlistError(Exception):
+    pass
+
+
+def load_sizes(path):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except FileNotFoundError:
+        raise NetlistError(f"{path}: no such sizes file")
+    except tomllib.TOMLDecodeError as error:
+        raise NetlistError(f"{path}: not TOML ({error})")
+
+
+def number(table, key, where):
+    if key not in table:
+        raise NetlistError(f"{where}: missing parameter {key}")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+        raise NetlistError(f"{where}: {key} must be a positive number, not {value!r}")
+    return float(value)
+
+
+def check_keys(table, allowed, where):
+    unknown = sorted(set(table) - set(allowed))
+    if unknown:
+        raise NetlistError(f"{where}: unknown parameter {', '.join(unknown)}")
+
+
+class Gate:
+    """A static hv CMOS gate drawn as poly columns shared by an NMOS and a PMOS row.
+
+    columns: the input net of each poly column, left to right.
+    n_nodes, p_nodes: the diffusion node left of, between and right of the columns
+    (one more than the columns); None marks an uncontacted node inside a series stack.
+    """
+
+    def __init__(self, name, kind, columns, n_nodes, p_nodes, output, n_width, p_width):
+        self.name = name
+        self.kind = kind
+        self.columns = columns
+        self.n_nodes = n_nodes
+        self.p_nodes = p_nodes
+        self.output = output
+        self.n_width = n_width
+        self.p_width = p_width
+
+    def inputs(self):
+        return list(dict.fromkeys(self.columns))
+
+    def transistors(self, length):
+        found = []
+        for row, nodes, width in (("nmos", self.n_nodes, self.n_width), ("pmos", self.p_nodes, self.p_width)):
+            for index, gate in enumerate(self.columns):
+                left = nodes[index] or f"{self.name}_{row[0]}{index}"
+                right = nodes[index + 1] or f"{self.name}_{row[0]}{index + 1}"
+                found.append((row, right, gate, left, width, length))
+        return merged(found)
+
+
+def merged(transistors):
+    """Join fingers that are one device: same gate and the same pair of nodes."""
+    totals = {}
+    for row, drain, gate, source, width, length in transistors:
+        key = (row, gate, tuple(sorted((drain, source))), length)
+        totals[key] = totals.get(key, 0.0) + width
+    return [(row, pair[0], gate, pair[1], width, length) for (row, gate, pair, length), width in totals.items()]
+
+
+def inverter(name, a, y, n_width, p_width, fingers=1):
+    columns = [a] * fingers
+    n_nodes = ["iovss" if k % 2 == 0 else y for k in range(fingers + 1)]
+    p_nodes = ["iovdd" if k % 2 == 0 else y for k in range(fingers + 1)]
+    return Gate(name, "inv", columns, n_nodes, p_nodes, y, n_width, p_width)
+
+
+def nand2(name, a, b, y, n_width, p_width):
+    return Gate(name, "nand2", [a, b], [y, None, "iovss"], ["iovdd", y, "iovdd"], y, n_width, p_width)
+
+
+def nor(name, inputs, y, n_width, p_width):
+    count = len(inputs)
+    n_nodes = ["iovss" if k % 2 == 0 else y for k in range(count + 1)]
+    p_nodes = ["iovdd"] + [None] * (count - 1) + [y]
+    return Gate(name, f"nor{count}", list(inputs), n_nodes, p_nodes, y, n_width, p_width)
+
+
+def write_atomic(path, text):
+    path = Path(path)
+    temporary = path.with_name(path.name + ".partial")
+    temporary.write_text(text)
+    os.replace(temporary, path)
+
+
+def spice_number(value):
+    return f"{value:.6g}u"
+
+
+def fail(program, error):
+    print(f"{program}: {error}", file=sys.stderr)
+    sys.exit(1)
