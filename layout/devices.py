@@ -95,9 +95,9 @@ class Canvas:
 
 def cut_positions(start, stop, size, space):
     """Cuts of one size at exactly the least spacing, centred in start..stop."""
-    count = int((stop - start - size) // (size + space) + 1e-9) + 1 if stop - start >= size - 1e-9 else 0
-    if count < 1:
+    if stop - start < size - 1e-9:
         return []
+    count = int((stop - start - size + 1e-9) // (size + space)) + 1
     span = count * size + (count - 1) * space
     first = start + (stop - start - span) / 2
     return [first + k * (size + space) for k in range(count)]

@@ -27,7 +27,7 @@ def draw_slot(canvas, slot, width=None, via_pitch=10.0, via_length=3.0):
             if layer not in BAND_METALS:
                 raise ValueError(f"band of {net} on {layer}, which is not a ring metal")
             box = canvas.rect(layer, 0, y0, width, y1)
-            canvas.label(layer, width / 2, (y0 + y1) / 2, net)
+            canvas.pin(layer, box, net)
             pieces.append((net, layer, box))
 
         # vias between overlapping bands of one net

@@ -57,7 +57,7 @@ class Router:
         above += [(net, x) for net, (x, side) in self.trunks.items() if side == "above"]
         for low, x_low in below:
             for high, x_high in above:
-                if low != high and abs(x_low - x_high) < reach:
+                if low != high and abs(x_low - x_high) < reach - 1e-9:
                     pairs.add((low, high))
         return pairs
 

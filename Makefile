@@ -1,0 +1,65 @@
+PYTHON ?= python3
+CONFIG = signoff/ugstair.toml
+CELLS = ugs_drv4
+
+GDS = $(CELLS:%=build/gds/%.gds)
+LEF = $(CELLS:%=build/lef/%.lef)
+CDL = $(CELLS:%=build/cells/%.cdl)
+TABLES = build/tech/rules.toml build/tech/padring.toml
+LAYOUT_SOURCES = layout/devices.py layout/padslot.py tech/rules.toml tech/padring.toml
+
+.PHONY: all gds lef schematic tables extract signoff test pytest views tech clean
+
+all: signoff
+
+gds: $(GDS)
+
+lef: $(LEF)
+
+schematic: $(CDL)
+
+tables: $(TABLES)
+
+build/gds/%.gds: layout/%.py cells/%.py cells/%.toml cells/netlist.py $(LAYOUT_SOURCES)
+	$(PYTHON) -m layout.$* --out $@
+
+build/lef/%.lef: build/gds/%.gds layout/lef.py cells/%.cdl
+	$(PYTHON) -m layout.lef $* --gds $< --out $@
+
+build/cells/%.cdl: cells/%.py cells/%.toml cells/netlist.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m cells.$* --out $@
+
+build/tech/rules.toml: tech/read_rules.py
+	@mkdir -p $(@D)
+	$(PYTHON) tech/read_rules.py --out $@
+
+build/tech/padring.toml: tech/read_io_lef.py
+	@mkdir -p $(@D)
+	$(PYTHON) tech/read_io_lef.py --out $@
+
+extract: gds
+	signoff extract $(CONFIG)
+
+signoff: gds lef schematic tables extract
+	signoff run $(CONFIG)
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+test: gds lef schematic tables
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG)
+
+# copy the rebuilt views over the committed ones after a deliberate change
+views: lef schematic
+	cp $(LEF) lef/
+	cp $(CDL) cells/
+
+# read the kit again into the committed tables
+tech:
+	$(PYTHON) tech/read_rules.py
+	$(PYTHON) tech/read_io_lef.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,377 @@
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from layout.devices import Box, Canvas, LayoutError, cut_array, cut_positions  # noqa: E402
+from layout.ugs_drv4 import Router  # noqa: E402
+from tech import read_io_lef, read_rules  # noqa: E402
+
+RULES = ROOT / "tech" / "rules.toml"
+PADRING = ROOT / "tech" / "padring.toml"
+SIZES = ROOT / "cells" / "ugs_drv4.toml"
+
+
+@pytest.fixture(scope="module")
+def tech():
+    return read_rules.load(RULES)
+
+
+@pytest.fixture(scope="module")
+def slot():
+    return read_io_lef.load(PADRING)
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("build")
+    result = run_layout("--out", str(folder / "ugs_drv4.gds"))
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+    assert [path.name for path in folder.iterdir()] == ["ugs_drv4.gds"]
+    return folder / "ugs_drv4.gds"
+
+
+@pytest.fixture(scope="module")
+def library(built):
+    return gdstk.read_gds(str(built))
+
+
+@pytest.fixture(scope="module")
+def cell(library):
+    return library.top_level()[0]
+
+
+@pytest.fixture(scope="module")
+def rectangles(cell):
+    return rectangles_nm(cell)
+
+
+@pytest.fixture
+def canvas(tech):
+    return Canvas(tech, "scratch")
+
+
+@pytest.fixture
+def out_dir(tmp_path):
+    folder = tmp_path / "out"
+    folder.mkdir()
+    return folder
+
+
+def run_layout(*args):
+    return subprocess.run([sys.executable, "-m", "layout.ugs_drv4", *args],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+def boxes_nm(cell, layer):
+    """Bounding boxes in nm of the shapes on one (layer, datatype), one row each."""
+    found = [polygon.bounding_box() for polygon in cell.polygons if (polygon.layer, polygon.datatype) == layer]
+    return np.array([[nm(x0), nm(y0), nm(x1), nm(y1)] for (x0, y0), (x1, y1) in found], dtype=np.int64)
+
+
+def rectangles_nm(cell):
+    """The rectangles of every (layer, datatype) as sets of (x0, y0, x1, y1) in nm."""
+    found = {}
+    for polygon in cell.polygons:
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        if len(polygon.points) == 4 and abs(polygon.area() - (x1 - x0) * (y1 - y0)) < 1e-6:
+            found.setdefault((polygon.layer, polygon.datatype), set()).add((nm(x0), nm(y0), nm(x1), nm(y1)))
+    return found
+
+
+def nearest_squared_gaps(boxes, window=1000, chunk=256):
+    """Each box's squared distance in nm to its nearest neighbour, corner to corner where diagonal.
+
+    Only neighbours less than window nm away in x are looked at, so larger gaps are not exact.
+    """
+    boxes = boxes[np.argsort(boxes[:, 0], kind="stable")]
+    span = window + int((boxes[:, 2] - boxes[:, 0]).max())
+    nearest = np.empty(len(boxes), dtype=np.int64)
+    for start in range(0, len(boxes), chunk):
+        part = boxes[start:start + chunk]
+        low = np.searchsorted(boxes[:, 0], part[0, 0] - span)
+        high = np.searchsorted(boxes[:, 0], part[-1, 0] + span, side="right")
+        near = boxes[low:high]
+        dx = np.maximum(0, np.maximum(near[None, :, 0] - part[:, None, 2], part[:, None, 0] - near[None, :, 2]))
+        dy = np.maximum(0, np.maximum(near[None, :, 1] - part[:, None, 3], part[:, None, 1] - near[None, :, 3]))
+        gaps = dx * dx + dy * dy
+        rows = np.arange(len(part))
+        gaps[rows, start - low + rows] = np.iinfo(np.int64).max
+        nearest[start:start + len(part)] = gaps.min(axis=1)
+    return nearest
+
+
+# the built cell
+
+def test_single_top_cell(library):
+    assert [cell.name for cell in library.top_level()] == ["ugs_drv4"]
+
+
+def test_boundary_is_the_pad_slot(cell, tech, slot):
+    boundary = boxes_nm(cell, tech.layer("prBoundary.boundary"))
+    assert boundary.tolist() == [[0, 0, 80000, 180000]]
+    assert (slot["width"], slot["height"]) == (80.0, 180.0)
+
+
+def test_every_ring_band_spans_the_width(rectangles, tech, slot):
+    width = nm(slot["width"])
+    for band in slot["band"]:
+        y0, y1 = band["y"]
+        drawn = rectangles.get(tech.layer(f"{band['layer']}.drawing"), set())
+        assert (0, nm(y0), width, nm(y1)) in drawn, f"{band['net']} band on {band['layer']} at {band['y']}"
+
+
+def test_full_width_shapes_are_template_bands(rectangles, tech, slot):
+    width = nm(slot["width"])
+    for layer in sorted({band["layer"] for band in slot["band"]}):
+        wanted = {(0, nm(band["y"][0]), width, nm(band["y"][1])) for band in slot["band"] if band["layer"] == layer}
+        drawn = rectangles.get(tech.layer(f"{layer}.drawing"), set())
+        spanning = {box for box in drawn if box[0] == 0 and box[2] == width}
+        assert spanning == wanted, layer
+
+
+def test_contacts_keep_least_spacing(cell, tech):
+    cuts = boxes_nm(cell, tech.layer("Cont.drawing"))
+    size = nm(tech.rule("Cnt_a"))
+    assert len(cuts) > 100
+    assert set((cuts[:, 2] - cuts[:, 0]).tolist()) == {size}
+    assert set((cuts[:, 3] - cuts[:, 1]).tolist()) == {size}
+
+    # the design draws at the least spacing, and the planted spacing fault relies on that
+    least = nm(tech.rule("Cnt_b")) ** 2
+    nearest = nearest_squared_gaps(cuts)
+    assert int((nearest < least).sum()) == 0
+    assert int((nearest == least).sum()) > 0
+
+
+# cut arrays
+
+def test_cut_positions_fill_exact_room(tech):
+    size, space = tech.rule("Cnt_a"), tech.rule("Cnt_b")
+    room = 3 * size + 2 * space
+    assert len(cut_positions(0.0, room, size, space)) == 3
+    assert len(cut_positions(0.0, room - 0.001, size, space)) == 2
+
+
+def test_cut_positions_are_centred_at_least_spacing(tech):
+    size, space = tech.rule("Cnt_a"), tech.rule("Cnt_b")
+    positions = cut_positions(1.0, 2.0, size, space)
+    assert len(positions) == 3
+    assert positions[1] - positions[0] == pytest.approx(size + space)
+    assert positions[0] - 1.0 == pytest.approx(2.0 - (positions[-1] + size))
+
+
+def test_cut_positions_without_room(tech):
+    size, space = tech.rule("Cnt_a"), tech.rule("Cnt_b")
+    assert cut_positions(0.0, size - 0.001, size, space) == []
+
+
+def test_cut_array_at_least_spacing(canvas, tech):
+    size, space = tech.rule("Cnt_a"), tech.rule("Cnt_b")
+    count = cut_array(canvas, "Cont", Box(0.0, 0.0, 3 * size + 2 * space, 2 * size + space), size, space)
+    assert count == 6
+    cuts = sorted((nm(box.x0), nm(box.y0)) for name, box in canvas.drawn if name == "Cont")
+    assert sorted({x for x, _ in cuts}) == [0, nm(size + space), 2 * nm(size + space)]
+    assert sorted({y for _, y in cuts}) == [0, nm(size + space)]
+
+
+def test_cut_array_one_nm_short(canvas, tech):
+    size, space = tech.rule("Cnt_a"), tech.rule("Cnt_b")
+    count = cut_array(canvas, "Cont", Box(0.0, 0.0, 3 * size + 2 * space - 0.001, size), size, space)
+    assert count == 2
+
+
+def test_cut_array_without_room_fails(canvas, tech):
+    size, space = tech.rule("Cnt_a"), tech.rule("Cnt_b")
+    with pytest.raises(LayoutError, match="no room"):
+        cut_array(canvas, "Cont", Box(0.0, 0.0, size - 0.005, size), size, space)
+
+
+def test_cut_positions_at_exact_room_for_vias(tech):
+    # two Via1 cuts fit in exactly 0.6 um, where (0.6 - 0.19) // 0.41 alone floors to 0
+    size, space = tech.rule("V1_a"), tech.rule("V1_b")
+    assert (size, space) == (0.19, 0.22)
+    assert len(cut_positions(0.0, 0.6, size, space)) == 2
+    assert len(cut_positions(0.0, 0.599, size, space)) == 1
+
+
+# channel router
+
+def router_with(canvas, pins, trunks=()):
+    router = Router(canvas)
+    for net, x, side in pins:
+        router.add_pin(net, x, side)
+    for net, x, side in trunks:
+        router.add_trunk(net, x, side)
+    return router
+
+
+def clearance(canvas):
+    return Router(canvas).stub_width + canvas.rule("Mn_b")
+
+
+def test_conflict_just_inside_clearance(canvas):
+    x = round(10.0 + clearance(canvas) - canvas.grid, 3)
+    router = router_with(canvas, [("a", 10.0, "below"), ("b", x, "above")])
+    assert router.conflicts() == {("a", "b")}
+
+
+def test_no_conflict_just_outside_clearance(canvas):
+    x = round(10.0 + clearance(canvas) + canvas.grid, 3)
+    router = router_with(canvas, [("a", 10.0, "below"), ("b", x, "above")])
+    assert router.conflicts() == set()
+
+
+@pytest.mark.parametrize("start", [1.0, 10.0])
+def test_no_conflict_at_exact_clearance(canvas, start):
+    # stubs 0.41 um apart leave exactly Mn_b, wherever they sit
+    x = round(start + clearance(canvas), 3)
+    router = router_with(canvas, [("a", start, "below"), ("b", x, "above")])
+    assert router.conflicts() == set()
+
+
+def test_no_conflict_from_one_side(canvas):
+    router = router_with(canvas, [("a", 10.0, "below"), ("b", 10.1, "below"), ("c", 20.0, "above"), ("d", 20.1, "above")])
+    assert router.conflicts() == set()
+
+
+def test_trunks_take_part_in_conflicts(canvas):
+    router = router_with(canvas, [("a", 10.0, "below"), ("a", 14.0, "below"), ("g", 12.0, "below")],
+                         trunks=[("g", 10.1, "above")])
+    assert router.conflicts() == {("a", "g")}
+
+
+ONE_WAY = [("a", 10.0, "below"), ("b", 10.1, "above"), ("a", 20.0, "below"), ("b", 25.0, "below")]
+TWO_WAY = [("a", 10.0, "below"), ("b", 10.1, "above"), ("b", 20.0, "below"), ("a", 20.1, "above")]
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["forward", "reverse"])
+def test_one_way_constraint_has_no_cycle(canvas, order):
+    router = router_with(canvas, ONE_WAY[::order])
+    assert router.conflicts() == {("a", "b")}
+    assert not router.has_cycle()
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["forward", "reverse"])
+def test_two_way_constraint_is_a_cycle(canvas, order):
+    router = router_with(canvas, TWO_WAY[::order])
+    assert router.conflicts() == {("a", "b"), ("b", "a")}
+    assert router.has_cycle()
+
+
+def test_cycle_fails_assign(canvas):
+    with pytest.raises(LayoutError, match="cycle"):
+        router_with(canvas, TWO_WAY).assign()
+
+
+@pytest.mark.parametrize("lower, upper", [("a", "b"), ("b", "a")])
+def test_assign_puts_the_lower_net_lower(canvas, lower, upper):
+    # the upper net starts further left, so the plain left-edge order would put it first
+    router = router_with(canvas, [(upper, 10.0, "above"), (upper, 12.0, "above"),
+                                  (lower, 10.2, "below"), (lower, 20.0, "below")])
+    assert router.conflicts() == {(lower, upper)}
+    height = router.assign()
+    assert router.track_of[lower] < router.track_of[upper]
+    assert height == pytest.approx(router.count * router.pitch)
+
+
+def test_assign_shares_a_track_without_overlap(canvas):
+    router = router_with(canvas, [("a", 10.0, "below"), ("a", 12.0, "below"), ("b", 14.0, "below"), ("b", 16.0, "below")])
+    router.assign()
+    assert router.track_of == {"a": 0, "b": 0}
+    assert router.count == 1
+
+
+def test_net_with_one_pin_fails(canvas):
+    router = router_with(canvas, [("a", 10.0, "below"), ("a", 12.0, "below"), ("lonely", 14.0, "above")])
+    with pytest.raises(LayoutError, match="lonely has one pin only"):
+        router.assign()
+
+
+def test_trunk_without_pin_fails(canvas):
+    router = router_with(canvas, [("a", 10.0, "below"), ("a", 12.0, "below")], trunks=[("g0", 2.3, "below")])
+    with pytest.raises(LayoutError, match="trunk g0 has no pin"):
+        router.assign()
+
+
+# bad inputs
+
+def changed_copy(tmp_path, source, old, new, name=None):
+    text = source.read_text()
+    assert old in text
+    path = tmp_path / (name or source.name)
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def without_rule(tmp_path, rule):
+    text, count = re.subn(rf"^{rule} = .*\n", "", RULES.read_text(), flags=re.MULTILINE)
+    assert count == 1
+    path = tmp_path / "rules.toml"
+    path.write_text(text)
+    return path
+
+
+def sizes_with(tmp_path, section, old, new):
+    text = SIZES.read_text()
+    start = text.index(f"[{section}]\n")
+    end = text.find("\n[", start + 1)
+    end = len(text) if end < 0 else end
+    block = text[start:end]
+    assert old in block
+    path = tmp_path / "sizes.toml"
+    path.write_text(text[:start] + block.replace(old, new, 1) + text[end:])
+    return path
+
+
+def expect_failure(out_dir, *args, words=()):
+    out = out_dir / "ugs_drv4.gds"
+    result = run_layout(*args, "--out", str(out))
+    assert result.returncode == 1
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1, result.stderr
+    assert lines[0].startswith("ugs_drv4: ")
+    for word in words:
+        assert word in lines[0]
+    assert not out.exists()
+    assert list(out_dir.iterdir()) == []
+
+
+def test_missing_rules_file_fails(tmp_path, out_dir):
+    expect_failure(out_dir, "--rules", str(tmp_path / "absent.toml"), words=["absent.toml"])
+
+
+def test_garbled_rules_fails(tmp_path, out_dir):
+    rules = changed_copy(tmp_path, RULES, "[rules]\n", "[rules\n")
+    expect_failure(out_dir, "--rules", str(rules), words=["garbled rules table"])
+
+
+def test_rules_without_a_rule_fail(tmp_path, out_dir):
+    expect_failure(out_dir, "--rules", str(without_rule(tmp_path, "Cnt_b")), words=["no rule 'Cnt_b'"])
+
+
+def test_garbled_padring_fails(tmp_path, out_dir):
+    padring = changed_copy(tmp_path, PADRING, "[[band]]\n", "[[band]\n")
+    expect_failure(out_dir, "--padring", str(padring), words=["garbled pad ring table"])
+
+
+def test_odd_finger_count_fails(tmp_path, out_dir):
+    sizes = sizes_with(tmp_path, "switch.0", "w = 20.0\n", "w = 30.0\n")
+    expect_failure(out_dir, "--sizes", str(sizes), words=["switch 0", "no even number", "10.0 um fingers"])
+
+
+def test_unknown_size_parameter_fails(tmp_path, out_dir):
+    sizes = sizes_with(tmp_path, "switch.0", "[switch.0]\n", "[switch.0]\nwide = 3\n")
+    expect_failure(out_dir, "--sizes", str(sizes), words=["switch.0", "unknown parameter wide"])

@@ -1,0 +1,135 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from tech import read_rules  # noqa: E402
+
+LEF = ROOT / "lef" / "ugs_drv4.lef"
+CDL = ROOT / "cells" / "ugs_drv4.cdl"
+PORTS = ["pad", "s0", "s1", "s2", "s3", "s4", "t1", "t2", "t3", "iovdd", "iovss", "vdd", "vss"]
+PAD_LAYERS = ["Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("build")
+    result = subprocess.run([sys.executable, "-m", "layout.ugs_drv4", "--out", str(folder / "ugs_drv4.gds")],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return folder / "ugs_drv4.gds"
+
+
+@pytest.fixture(scope="module")
+def written(built, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("lef")
+    result = run_lef("ugs_drv4", "--gds", str(built), "--out", str(folder / "ugs_drv4.lef"))
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+    assert [path.name for path in folder.iterdir()] == ["ugs_drv4.lef"]
+    return (folder / "ugs_drv4.lef").read_text()
+
+
+@pytest.fixture
+def out_dir(tmp_path):
+    folder = tmp_path / "out"
+    folder.mkdir()
+    return folder
+
+
+def run_lef(*args):
+    return subprocess.run([sys.executable, "-m", "layout.lef", *args], cwd=ROOT, capture_output=True, text=True)
+
+
+def pins(text):
+    """PIN name to its (layer, rect) shapes, in file order."""
+    found = {}
+    current = layer = None
+    for line in text.splitlines():
+        words = line.split()
+        if line.startswith("  PIN "):
+            current = words[1]
+            found[current] = []
+        elif line.startswith("  END ") and words[1] == current:
+            current = None
+        elif current and words[:1] == ["LAYER"]:
+            layer = words[1]
+        elif current and words[:1] == ["RECT"]:
+            found[current].append((layer, tuple(float(value) for value in words[1:5])))
+    return found
+
+
+# committed abstract
+
+def test_command_reproduces_committed_lef(written):
+    assert written == LEF.read_text()
+
+
+def test_every_port_has_a_pin(written):
+    found = pins(written)
+    assert list(found) == PORTS
+    assert all(found[port] for port in PORTS)
+
+
+def test_pad_pin_covers_the_pad(written):
+    shapes = pins(written)["pad"]
+    for layer in PAD_LAYERS:
+        covering = [rect for name, rect in shapes if name == layer
+                    and rect[0] <= 5.0 and rect[1] <= 0.0 and rect[2] >= 75.0 and rect[3] >= 3.0]
+        assert covering, f"no pad pin on {layer}"
+
+
+def test_macro_size(written):
+    assert "  SIZE 80.000 BY 180.000 ;" in written.splitlines()
+    assert "  SITE sg13g2_ioSite ;" in written.splitlines()
+
+
+# bad inputs
+
+def expect_failure(out_dir, *args, words=()):
+    out = out_dir / "ugs_drv4.lef"
+    result = run_lef("ugs_drv4", *args, "--out", str(out))
+    assert result.returncode == 1
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1, result.stderr
+    assert lines[0].startswith("lef: ")
+    for word in words:
+        assert word in lines[0]
+    assert list(out_dir.iterdir()) == []
+
+
+def changed_cdl(tmp_path, old, new):
+    text = CDL.read_text()
+    assert old in text
+    path = tmp_path / "ugs_drv4.cdl"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def test_missing_gds_fails(tmp_path, out_dir):
+    expect_failure(out_dir, "--gds", str(tmp_path / "absent.gds"), words=["absent.gds", "no such layout"])
+
+
+def test_cdl_without_subckt_fails(built, tmp_path, out_dir):
+    cdl = changed_cdl(tmp_path, ".SUBCKT ugs_drv4 ", ".SUBCKT ugs_drv3 ")
+    expect_failure(out_dir, "--gds", str(built), "--cdl", str(cdl), words=["no .SUBCKT ugs_drv4"])
+
+
+def test_pininfo_without_a_port_fails(built, tmp_path, out_dir):
+    cdl = changed_cdl(tmp_path, " t2:B", "")
+    expect_failure(out_dir, "--gds", str(built), "--cdl", str(cdl), words=["no *.PININFO direction for t2"])
+
+
+def test_unlabelled_pin_shape_fails(built, tmp_path, out_dir):
+    tech = read_rules.load(ROOT / "tech" / "rules.toml")
+    layer, datatype = tech.layer("Metal2.pin")
+    library = gdstk.read_gds(str(built))
+    library.top_level()[0].add(gdstk.rectangle((60.0, 170.0), (61.0, 171.0), layer=layer, datatype=datatype))
+    gds = tmp_path / "unlabelled.gds"
+    library.write_gds(str(gds))
+    expect_failure(out_dir, "--gds", str(gds), words=["pin shape on Metal2 at (60.000, 170.000)", "labels none"])

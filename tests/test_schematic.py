@@ -1,0 +1,110 @@
+import subprocess
+import sys
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SIZES = ROOT / "cells" / "ugs_drv4.toml"
+CDL = ROOT / "cells" / "ugs_drv4.cdl"
+PORTS = ["pad", "s0", "s1", "s2", "s3", "s4", "t1", "t2", "t3", "iovdd", "iovss", "vdd", "vss"]
+
+
+@pytest.fixture
+def out_dir(tmp_path):
+    folder = tmp_path / "out"
+    folder.mkdir()
+    return folder
+
+
+def run_schematic(*args):
+    return subprocess.run([sys.executable, "-m", "cells.ugs_drv4", *args],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def sizes_with(tmp_path, section, old, new):
+    """A copy of the committed sizes with one change inside one [section]."""
+    text = SIZES.read_text()
+    start = text.index(f"[{section}]\n")
+    end = text.find("\n[", start + 1)
+    end = len(text) if end < 0 else end
+    block = text[start:end]
+    assert old in block
+    path = tmp_path / "sizes.toml"
+    path.write_text(text[:start] + block.replace(old, new, 1) + text[end:])
+    return path
+
+
+def devices(text):
+    return [line.split() for line in text.splitlines() if line[:1] in ("M", "D")]
+
+
+# committed schematic
+
+def test_command_reproduces_committed_cdl(out_dir):
+    result = run_schematic("--out", str(out_dir / "ugs_drv4.cdl"))
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+    assert (out_dir / "ugs_drv4.cdl").read_text() == CDL.read_text()
+    assert [path.name for path in out_dir.iterdir()] == ["ugs_drv4.cdl"]
+
+
+def test_ports_in_order():
+    lines = CDL.read_text().splitlines()
+    subckt = [line for line in lines if line.upper().startswith(".SUBCKT")]
+    assert subckt == [".SUBCKT ugs_drv4 " + " ".join(PORTS)]
+    pininfo = [line for line in lines if line.startswith("*.PININFO")]
+    assert len(pininfo) == 1
+    assert [entry.split(":")[0] for entry in pininfo[0].split()[1:]] == PORTS
+
+
+def test_device_counts():
+    found = devices(CDL.read_text())
+    names = [fields[0] for fields in found]
+    assert len(names) == len(set(names))
+    assert sorted(name for name in names if name.startswith("MSW")) == [f"MSW{k}" for k in range(5)]
+    assert sorted(name for name in names if name.startswith("D")) == ["DN0", "DN1", "DP0", "DP1"]
+
+    # an nmos switch's driver has 18 devices (nor4 8, nand2 4, three inverters 6), a pmos switch's 16
+    # plus a 2-device sense inverter
+    models = Counter(fields[5] for fields in found if fields[0].startswith("M"))
+    assert sum(models.values()) == 5 + 3 * 18 + 2 * (16 + 2)
+    assert models == {"sg13_hv_nmos": 3 + 45, "sg13_hv_pmos": 2 + 45}
+    diodes = Counter(fields[3] for fields in found if fields[0].startswith("D"))
+    assert diodes == {"dantenna": 2, "dpantenna": 2}
+
+
+def test_switches_follow_sizes():
+    switches = {fields[0]: fields for fields in devices(CDL.read_text()) if fields[0].startswith("MSW")}
+    assert switches["MSW0"][1:6] == ["pad", "g0", "iovss", "iovss", "sg13_hv_nmos"]
+    assert switches["MSW3"][1:6] == ["pad", "gb3", "t3", "iovdd", "sg13_hv_pmos"]
+    assert "w=96u" in switches["MSW3"] and "l=0.4u" in switches["MSW3"]
+
+
+# bad inputs
+
+def expect_failure(out_dir, sizes, words):
+    result = run_schematic("--sizes", str(sizes), "--out", str(out_dir / "ugs_drv4.cdl"))
+    assert result.returncode == 1
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1, result.stderr
+    assert lines[0].startswith("ugs_drv4: ")
+    for word in words:
+        assert word in lines[0]
+    assert list(out_dir.iterdir()) == []
+
+
+def test_missing_sizes_file_fails(tmp_path, out_dir):
+    expect_failure(out_dir, tmp_path / "absent.toml", ["absent.toml", "no such sizes file"])
+
+
+@pytest.mark.parametrize("section, old, new, words", [
+    ("switch.0", "[switch.0]\n", "[switch.0\n", ["not TOML"]),
+    ("switch.0", "[switch.0]\n", "[switch.0]\nwide = 3\n", ["switch.0", "unknown parameter wide"]),
+    ("switch.2", "w = 48.0\n", "", ["switch.2", "missing parameter w"]),
+    ("switch.1", "w = 24.0", "w = -24.0", ["switch.1", "w must be a positive number", "-24.0"]),
+    ("switch.3", 'type = "pmos"', 'type = "nfet"', ["switch.3", "type must be nmos or pmos", "nfet"]),
+], ids=["garbled", "unknown parameter", "missing parameter", "negative width", "unknown type"])
+def test_bad_sizes_fail(tmp_path, out_dir, section, old, new, words):
+    expect_failure(out_dir, sizes_with(tmp_path, section, old, new), words)

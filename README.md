@@ -1,0 +1,32 @@
+# Ugstair
+
+Ugstair is a library of 3.3 V output cells for the pad ring of the IHP SG13G2 open PDK. An output charges its off-chip load in N equal steps instead of one. Levels 1 to N-1 are held by on-chip cap_cmim tanks and level N is the iovdd ring, so the supply delivers only the last step and the package sees N small current pulses instead of one large one. The method is the stepwise driver with tank capacitors of "Adiabatic Switching" (Low Power Digital CMOS Design, chapter 6, section 6.4).
+
+The cells sit in the ring like the kit's `sg13g2_IOPadOut*` cells. Each is 180 um tall, a whole number of `sg13g2_ioSite` sites wide, carries every ring band of the kit's pads across its full width and uses the kit's pin names. The slot template (`tech/padring.toml`) and the rule table (`tech/rules.toml`) are read from the kit's own files, and every layout is drawn with gdstk from these two tables alone.
+
+The first cell is `ugs_drv4`, the switch bank of the N = 4 output. Switches 0 to 2 are hv NMOS from the pad to iovss, t1 and t2, switches 3 and 4 are hv PMOS from the pad to t3 and iovdd. Each switch has a tapered hv gate driver with break-before-make: a switch turns on only when its select is high and every other switch is seen off at its gate, and it turns off at once when its select falls. The pad carries the kit's protection devices (two dantenna and two dpantenna diodes), and the pad-connected switches sit in guard rings. The design and its open items are described in `doc/`, and what is not built yet is listed in `signoff/pending`.
+
+## Set-up and commands
+
+On a fresh machine of this project's kind, from the repository's root:
+
+| command | does |
+|---|---|
+| `make` | builds every cell that exists (GDS, LEF, schematic, tables), extracts and runs the sign-off |
+| `make test` | builds, runs pytest and `signoff run signoff/ugstair.toml` |
+
+`.ci/run` installs the packages below and runs `make test`. `make views` copies rebuilt LEF and CDL views over the committed ones after a deliberate change, and `make tech` reads the kit again into the committed tables.
+
+## Sign-off
+
+The project needs the `signoff` command, which is installed on the machine and is not part of this repository. Its configuration is `signoff/ugstair.toml`, which includes the locked specification `signoff/ugstair.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, cell and fault of the specification that is not built or not met yet.
+
+## Packages
+
+| package | used for |
+|---|---|
+| Python 3.11 with gdstk, numpy, scipy, matplotlib and pytest (from PyPI) | layout generators, readers, LEF writer, studies and tests |
+| KLayout, ngspice 45 with the kit's start-up file, Magic and Netgen | DRC, simulation, extraction and LVS, run through `signoff` |
+| make, patch (Debian) | the build and the planted faults |
+
+The process kit is ihp-sg13g2 under `$PDK_ROOT`. No substitute package is used.
