@@ -51,7 +51,7 @@ class Drv4:
         table = self.sizes.get("gate", {}).get(name)
         if table is None:
             raise NetlistError(f"sizes: missing [gate.{name}]")
-        check_keys(table, ["n", "p", "fingers"], f"gate.{name}")
+        check_keys(table, ["n", "p", "fingers"] if fingers else ["n", "p"], f"gate.{name}")
         count = int(number(table, "fingers", f"gate.{name}")) if fingers else 1
         return number(table, "n", f"gate.{name}"), number(table, "p", f"gate.{name}"), count
 
@@ -59,23 +59,26 @@ class Drv4:
         gates = []
         nor_n, nor_p, _ = self.gate_size("nor4")
         nand_n, nand_p, _ = self.gate_size("nand2")
-        sense_n, sense_p, sense_fingers = self.gate_size("sense", True)
         tapers = [self.gate_size(f"taper{k}", True) for k in (1, 2, 3)]
+        sense = {"nmos": self.gate_size("sense_low", True), "pmos": self.gate_size("sense_high", True)}
+        relay = self.gate_size("relay", True)
 
-        # conduction seen by the interlock
-        on = {}
+        # A switch is busy while its driver means to close it or its gate is not yet seen off. The
+        # intent makes a late select edge wait for a driver still on its way on, and the sense
+        # inverters trip towards the closed side, low for an NMOS gate and high for a PMOS gate.
         for switch in self.switches:
+            j = switch["index"]
             if switch["type"] == "nmos":
-                on[switch["index"]] = switch["gate"]
+                gates.append(inverter(f"sense{j}", switch["gate"], f"off{j}", *sense["nmos"]))
             else:
-                on[switch["index"]] = f"on{switch['index']}"
-                gates.append(inverter(f"sense{switch['index']}", switch["gate"], on[switch["index"]],
-                                      sense_n, sense_p, sense_fingers))
+                gates.append(inverter(f"sense{j}", switch["gate"], f"seen{j}", *sense["pmos"]))
+                gates.append(inverter(f"relay{j}", f"seen{j}", f"off{j}", *relay))
+            gates.append(nand2(f"busy{j}", f"enb{j}", f"off{j}", f"busy{j}", nand_n, nand_p))
 
         # one interlocked, tapered driver a switch
         for switch in self.switches:
             i = switch["index"]
-            others = [on[k] for k in range(LEVELS + 1) if k != i]
+            others = [f"busy{k}" for k in range(LEVELS + 1) if k != i]
             gates.append(nor(f"free{i}", others, f"free{i}", nor_n, nor_p))
             gates.append(nand2(f"enable{i}", f"s{i}", f"free{i}", f"enb{i}", nand_n, nand_p))
             stages = tapers if switch["type"] == "nmos" else tapers[1:]

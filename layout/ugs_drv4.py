@@ -48,7 +48,11 @@ class Router:
         return found
 
     def conflicts(self):
-        """Pairs (low, high): a stub from below at low's pin must end under high's track."""
+        """Pairs (low, high): a stub from below at low's pin must end under high's track.
+
+        Two stubs of one net that meet from both sides pair the net with itself, a cycle, because
+        their vias on the track would stand closer than the via spacing.
+        """
         pairs = set()
         reach = self.stub_width + self.canvas.rule("Mn_b")
         below = [(net, x) for net, pins in self.pins.items() for x, side in pins if side == "below"]
@@ -57,7 +61,7 @@ class Router:
         above += [(net, x) for net, (x, side) in self.trunks.items() if side == "above"]
         for low, x_low in below:
             for high, x_high in above:
-                if low != high and abs(x_low - x_high) < reach - 1e-9:
+                if abs(x_low - x_high) < reach - 1e-9 and (low != high or abs(x_low - x_high) > 1e-9):
                     pairs.add((low, high))
         return pairs
 

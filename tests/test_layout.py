@@ -242,6 +242,18 @@ def test_no_conflict_at_exact_clearance(canvas, start):
     assert router.conflicts() == set()
 
 
+def test_one_net_from_both_sides_is_a_cycle(canvas):
+    router = router_with(canvas, [("a", 10.0, "below"), ("a", 10.2, "above"), ("a", 14.0, "below")])
+    assert router.conflicts() == {("a", "a")}
+    assert router.has_cycle()
+
+
+def test_one_net_from_both_sides_at_one_x_is_no_conflict(canvas):
+    router = router_with(canvas, [("a", 10.0, "below"), ("a", 10.0, "above")])
+    assert router.conflicts() == set()
+    assert not router.has_cycle()
+
+
 def test_no_conflict_from_one_side(canvas):
     router = router_with(canvas, [("a", 10.0, "below"), ("b", 10.1, "below"), ("c", 20.0, "above"), ("d", 20.1, "above")])
     assert router.conflicts() == set()

@@ -66,11 +66,11 @@ def test_device_counts():
     assert sorted(name for name in names if name.startswith("MSW")) == [f"MSW{k}" for k in range(5)]
     assert sorted(name for name in names if name.startswith("D")) == ["DN0", "DN1", "DP0", "DP1"]
 
-    # an nmos switch's driver has 18 devices (nor4 8, nand2 4, three inverters 6), a pmos switch's 16
-    # plus a 2-device sense inverter
+    # an nmos switch's driver has 18 devices (nor4 8, nand2 4, three inverters 6), a pmos switch's 16;
+    # every switch adds a busy nand2 (4) and a sense inverter (2), a pmos switch also a relay inverter (2)
     models = Counter(fields[5] for fields in found if fields[0].startswith("M"))
-    assert sum(models.values()) == 5 + 3 * 18 + 2 * (16 + 2)
-    assert models == {"sg13_hv_nmos": 3 + 45, "sg13_hv_pmos": 2 + 45}
+    assert sum(models.values()) == 5 + 3 * (18 + 6) + 2 * (16 + 8)
+    assert models == {"sg13_hv_nmos": 3 + 60, "sg13_hv_pmos": 2 + 60}
     diodes = Counter(fields[3] for fields in found if fields[0].startswith("D"))
     assert diodes == {"dantenna": 2, "dpantenna": 2}
 

@@ -1,0 +1,100 @@
+Design review findings
+======================
+
+The release 1 plan was reviewed before design work (findings R1 to R7 and P1 to P3), and a second reading of the plan and the specification added the cases S1 to S4. This table keeps each finding with the fix taken and the test or run that covers it. Where the part that carries the fix is not built yet, the entry says pending and names that part. Every run named here is part of ``signoff run signoff/ugstair.toml`` or ``make test``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Three levels cannot share the two TopMetal1 band gaps into the drv4 slot, because TopMetal1 width and space are 1.64 um.
+     - high
+     - t1, t2 and t3 enter ``ugs_drv4`` on Metal1 at its left edge. Metal1 and Metal2 carry no ring band.
+     - drc and lvs of ``ugs_drv4``, which hold the Metal1 pins. Pending: drc of ``ugs_out4`` and of the seg_* assemblies, not built yet.
+   * - R2
+     - Widths set from the resistance at Vds near 0 miss settling at ss, where a falling step starts in saturation.
+     - high
+     - Switch widths are set from transient steps at ss with the dead time in place.
+     - Pending: the switch-width sweep and the staircase settling row on ``ugs_out4``. The sizes of ``cells/ugs_drv4.toml`` are starting values.
+   * - R3
+     - A swap of two selects leaves LVS and settled logic clean, so a fault on ``ugs_drv4`` alone is never caught.
+     - high
+     - The staircase bench runs on ``ugs_out4``, and the seq_swap fault fails its monotonicity row.
+     - Pending: seq_swap fault, which needs ``ugs_seq4`` and ``ugs_out4``.
+   * - R4
+     - Removing one tank via changes no net, and the energy rows had no pass mark.
+     - high
+     - Each level reaches the switches through exactly one via stack. The supply share is a binding row.
+     - Pending: tank_via_lvs and tank_via_share faults, which need ``ugs_out4``.
+   * - R5
+     - The gate-energy term of the scanned equation is one factor N short.
+     - medium
+     - E_gate = (C_0 + C_N + 2 sum C_1..N-1) V^2 from the drawn widths and taper.
+     - Pending: the energy model and its hand-worked test.
+   * - R6
+     - With finite tanks the levels are not i VDDIO/N, so settling against that value fails even with ideal switches.
+     - medium
+     - Settling is measured against the tank's own voltage, and ``start`` uses the after-fall levels.
+     - Pending: the energy model, the staircase bench and the convergence bench.
+   * - R7
+     - Sizing for 4 mA at 0.4 V is not the kit's 4 mA class and fails at ss.
+     - medium
+     - Drive is defined with the pad held at the opposite rail: 4.0 mA at tt and 2.3 mA at ss.
+     - Rows drv4_sink_tt, drv4_sink_ss, drv4_source_tt and drv4_source_ss on ``benches/drive_drv4.sp``. Pending: the drive rows of ``ugs_out4`` and ``ugs_ref``.
+   * - P1
+     - The pad's dantenna and dpantenna diodes stall ngspice transients at some maximum steps, and at 125 C also at 20 ps.
+     - high
+     - Every bench uses one maximum step that runs at both corners on the extracted netlist, and each bench has a short ``minutes`` limit.
+     - The ``ugs_drv4`` benches at tt and ss in every sign-off run. The step was chosen by the study in ``doc/studies/step_size.rst``.
+   * - P2
+     - Switches 0 and N see the full rail, and the kit draws its pad-connected clamps at L = 0.6 um.
+     - medium
+     - Switches 0 and 4 are drawn at L = 0.6 um. Switches 1 to 3 keep the least length, a stated deviation.
+     - lvs of ``ugs_drv4`` holds the drawn lengths to ``cells/ugs_drv4.toml``. Pending: the width sweep at these lengths and the datasheet note.
+   * - P3
+     - The kit's ``sg13g2_IOPadOut4mA`` netlist stalls shortly after its first input edge.
+     - medium
+     - The kit cell's delay, transition and energy come from its Liberty files, and its DC drive from a DC run.
+     - Pending: the energy bench, which needs ``ugs_out4`` and ``ugs_ref``.
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - A tank over an iovdd band charges to about 3.3 V at power-up while one over an iovss band stays at 0 V, so the first rise can step down and give a receiver two edges.
+     - high
+     - Every tank bottom plate is tied to iovss, and the power-up bench goes on through the first rise and fall and fails if the pad reverses.
+     - Pending: ``ugs_tank`` and the power_up row on ``ugs_out4``. The rule is in the pending list's entry for ``ugs_tank``.
+   * - S2
+     - Short c2p pulses turn each sweep back at level 3 and drain T3, so later pulses fall below the 2.0 V input level while Verilog and Liberty show every pulse.
+     - medium
+     - The least c2p high and low times that complete a sweep are measured at both corners and given as min_pulse_width in Liberty, a width check in Verilog and in the datasheet.
+     - Pending: ``ugs_seq4``, ``ugs_out4`` and their views. The rule is in the pending list's entry for ``ugs_seq4``.
+   * - S3
+     - A c2p edge that meets a step can turn the code 1100 into 1010 and close switches 1 and 3 together when each driver waits only for its neighbour.
+     - high
+     - Each driver of ``ugs_drv4`` waits until all four other switches are idle, which also holds while another driver means to close its switch. Each select of ``ugs_seq4`` will also need every higher stage clear.
+     - Rows drv4_interlock_overlap and drv4_interlock_order on ``benches/interlock.sp`` (s3 raised while s1 is still high). Pending: the sweep of c2p edges across every step instant in the dead-time bench of ``ugs_out4``.
+   * - S4
+     - Dead time read between 50 % gate crossings passes while both switches conduct, because a switch still conducts below its 50 % point.
+     - medium
+     - Conduction is judged by each switch's gate-source voltage against 0.3 V at its level. The interlock sees each gate through an inverter that trips towards the closed side and counts a switch as busy while its driver means to close it.
+     - Row drv4_dead_time on ``benches/deadtime_drv4.sp``. The sense points of switches 0 and 4 still lie on their conducting side, so their margin comes from the next driver's delay, which this row measures. Pending: the dead_time row on ``ugs_out4``.

@@ -1,0 +1,297 @@
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+CONFIG = ROOT / "signoff" / "ugstair.toml"
+KNOWN_MISSES = {
+    "test_miss_deadtime_switch_never_on": "min() skips a failed dead time unless last, so a switch never turning on reads min_ps = 1",
+}
+
+IDEAL = CASES / "drv4_ideal.sp"
+STUCK = CASES / "drv4_stuck.sp"
+PORT_MISSING = CASES / "drv4_port_missing.sp"
+
+# The ideal gates cross their threshold within 1 ps, so the timing benches need a step that resolves
+# a crossing to a few ps. The decks' 500 ps would put it anywhere inside one step.
+FINE_STEP = "5p"
+
+VDDIO = 3.3
+LEVEL_HOLD = 20e-9
+SHORTEST_DELAY = 100e-12
+NEVER = "100n"
+
+
+def load_config(path):
+    with open(path, "rb") as handle:
+        config = tomllib.load(handle)
+    included = config.pop("include", [])
+    for other in [included] if isinstance(included, str) else included:
+        for key, value in load_config(ROOT / other).items():
+            if isinstance(value, list):
+                config[key] = config.get(key, []) + value
+            else:
+                config.setdefault(key, value)
+    return config
+
+
+def limit(figure, bound, corner=None):
+    rows = [
+        row for row in load_config(CONFIG).get("spec", [])
+        if row.get("figure") == figure and bound in row and (corner is None or corner in row.get("corners", [corner]))
+    ]
+    assert len(rows) == 1, f"{figure}: {len(rows)} rows with a {bound} for corner {corner}"
+    return rows[0][bound]
+
+
+def run_bench(bench, stand_in, folder, **parameters):
+    lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+    while lines and lines[-1].strip().lower() in ("", ".end"):
+        lines.pop()
+    lines.append(f".include {stand_in}")
+    lines += [f".param {name}={value}" for name, value in parameters.items()]
+    lines.append(".end")
+
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    deck = folder / f"{bench}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=120)
+
+    # a failed measure reads None
+    figures = {}
+    _, _, measured = run.stdout.partition("Measurements for Transient Analysis")
+    for name, value in re.findall(r"(?m)^(\w+)\s+=\s+(\S+)", measured):
+        figures[name] = None if value == "failed" else float(value)
+    return figures, run
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def gate_delays(dead_times):
+    # Each dead time is the on delay of one gate less the off delay of another, which ties the ten
+    # delays into two chains. Each chain is lifted until its shortest delay is 100 ps.
+    dead1, dead2, dead3, dead4, dead5, dead6, dead7, dead8 = dead_times
+    first = {"on_delay0": 0.0}
+    first["off_delay1"] = first["on_delay0"] - dead8
+    first["on_delay2"] = first["off_delay1"] + dead2
+    first["off_delay3"] = first["on_delay2"] - dead6
+    first["on_delay4"] = first["off_delay3"] + dead4
+    second = {"off_delay0": 0.0}
+    second["on_delay1"] = second["off_delay0"] + dead1
+    second["off_delay2"] = second["on_delay1"] - dead7
+    second["on_delay3"] = second["off_delay2"] + dead3
+    second["off_delay4"] = second["on_delay3"] - dead5
+
+    delays = {}
+    for chain in (first, second):
+        lift = SHORTEST_DELAY - min(chain.values())
+        delays |= {name: number(value + lift) for name, value in chain.items()}
+    return delays
+
+
+def offset_at(interval, offset):
+    # The window is a quarter hold late. The bench reads the pad just before each hold ends, and an
+    # offset stepping next to a reading would spoil its interpolation.
+    return {
+        "offset": number(offset),
+        "offset_from": number((interval - 0.75) * LEVEL_HOLD),
+        "offset_to": number((interval + 0.25) * LEVEL_HOLD),
+    }
+
+
+def dead_times_with(transition, dead, elsewhere=300e-12):
+    return [dead if position == transition else elsewhere for position in range(1, 9)]
+
+
+# level
+
+def test_level_ideal_reads_no_error(tmp_path):
+    figures, run = run_bench("level", IDEAL, tmp_path)
+    assert run.returncode == 0, run.stderr
+    assert 0 <= figures["max_error"] < 1e-4
+
+
+@pytest.mark.parametrize("margin, passes", [(-0.001, True), (0.001, False)])
+def test_level_just_past_the_limit(tmp_path, margin, passes):
+    bound = limit("level.max_error", "max")
+    figures, _ = run_bench("level", IDEAL, tmp_path, **offset_at(5, bound + margin))
+    assert figures["max_error"] == pytest.approx(bound + margin, abs=1e-4)
+    assert (figures["max_error"] < bound) == passes
+
+
+@pytest.mark.parametrize("interval", range(1, 10))
+def test_level_worst_interval_is_picked(tmp_path, interval):
+    figures, _ = run_bench("level", IDEAL, tmp_path, **offset_at(interval, 0.05))
+    assert figures["max_error"] == pytest.approx(0.05, abs=1e-4)
+    assert figures[f"error{interval}"] == pytest.approx(0.05, abs=1e-4)
+    assert all(figures[f"error{other}"] < 1e-4 for other in range(1, 10) if other != interval)
+
+
+def test_level_pad_below_its_level(tmp_path):
+    figures, _ = run_bench("level", IDEAL, tmp_path, **offset_at(3, -0.05))
+    assert figures["max_error"] == pytest.approx(0.05, abs=1e-4)
+
+
+def test_level_pad_that_never_moves(tmp_path):
+    figures, run = run_bench("level", STUCK, tmp_path)
+    assert run.returncode == 0, run.stderr
+    assert figures["max_error"] == pytest.approx(4, abs=1e-3)
+
+
+def test_level_stalled_transient_fails_the_run(tmp_path):
+    figures, run = run_bench("level", IDEAL, tmp_path, stall_at="100n")
+    assert run.returncode != 0
+    assert "max_error" not in figures
+
+
+# interlock
+
+def test_interlock_clean(tmp_path):
+    figures, run = run_bench("interlock", IDEAL, tmp_path, max_step=FINE_STEP, off_delay1="100p", release="300p")
+    assert run.returncode == 0, run.stderr
+    assert figures["overlap_ps"] == 0
+    assert figures["order_ns"] == pytest.approx(0.2, abs=0.01)
+
+
+def test_interlock_overlap_of_200ps(tmp_path):
+    figures, _ = run_bench("interlock", IDEAL, tmp_path, max_step=FINE_STEP, off_delay1="500p", release="300p")
+    assert figures["overlap_ps"] == pytest.approx(200, abs=20)
+    assert figures["order_ns"] == pytest.approx(-0.2, abs=0.01)
+
+
+@pytest.mark.parametrize("gap, passes", [(10e-12, True), (-10e-12, False)])
+def test_interlock_just_past_the_limits(tmp_path, gap, passes):
+    release = number(300e-12 + gap)
+    figures, _ = run_bench("interlock", IDEAL, tmp_path, max_step=FINE_STEP, off_delay1="300p", release=release)
+    overlap_bound = limit("interlock.overlap_ps", "max")
+    order_bound = limit("interlock.order_ns", "min")
+    assert (figures["overlap_ps"] <= overlap_bound) == passes
+    assert (figures["order_ns"] >= order_bound) == passes
+    assert abs(figures["order_ns"]) == pytest.approx(0.01, abs=0.005)
+
+
+def test_interlock_switch3_never_on(tmp_path):
+    figures, run = run_bench("interlock", IDEAL, tmp_path, max_step=FINE_STEP, release=NEVER)
+    assert figures.get("order_ns") is None
+    assert "switch3_on" not in figures
+    assert "failed" in run.stdout + run.stderr
+
+
+def test_interlock_switch1_never_off(tmp_path):
+    figures, _ = run_bench("interlock", IDEAL, tmp_path, max_step=FINE_STEP, off_delay1=NEVER)
+    assert figures["overlap_ps"] > 10000
+    assert figures.get("order_ns") is None
+
+
+def test_interlock_without_gates(tmp_path):
+    figures, run = run_bench("interlock", STUCK, tmp_path)
+    assert run.returncode != 0
+    assert figures.get("overlap_ps") is None and figures.get("order_ns") is None
+
+
+# dead time
+
+def test_gate_delays_give_the_dead_times():
+    dead_times = [40e-12, 300e-12, -100e-12, 55e-12, 300e-12, 120e-12, 300e-12, 45e-12]
+    delays = {name: float(value) for name, value in gate_delays(dead_times).items()}
+    steps = [(0, 1), (1, 2), (2, 3), (3, 4), (4, 3), (3, 2), (2, 1), (1, 0)]
+    for (before, after), dead in zip(steps, dead_times):
+        assert delays[f"on_delay{after}"] - delays[f"off_delay{before}"] == pytest.approx(dead)
+    assert min(delays.values()) == pytest.approx(SHORTEST_DELAY)
+
+
+def test_deadtime_even(tmp_path):
+    figures, run = run_bench("deadtime_drv4", IDEAL, tmp_path, max_step=FINE_STEP, **gate_delays([300e-12] * 8))
+    assert run.returncode == 0, run.stderr
+    for transition in range(1, 9):
+        assert figures[f"dead{transition}_ps"] == pytest.approx(300, abs=10)
+    assert figures["min_ps"] == pytest.approx(300, abs=10)
+
+
+@pytest.mark.parametrize("transition", range(1, 9))
+def test_deadtime_least_transition_is_picked(tmp_path, transition):
+    delays = gate_delays(dead_times_with(transition, 40e-12))
+    figures, _ = run_bench("deadtime_drv4", IDEAL, tmp_path, max_step=FINE_STEP, **delays)
+    assert figures[f"dead{transition}_ps"] == pytest.approx(40, abs=10)
+    assert figures["min_ps"] == pytest.approx(40, abs=10)
+
+
+@pytest.mark.parametrize("margin, passes", [(-5, False), (5, True)])
+def test_deadtime_just_past_the_limit(tmp_path, margin, passes):
+    bound = limit("deadtime_drv4.min_ps", "min")
+    delays = gate_delays(dead_times_with(4, (bound + margin) * 1e-12))
+    figures, _ = run_bench("deadtime_drv4", IDEAL, tmp_path, max_step=FINE_STEP, **delays)
+    assert figures["min_ps"] == pytest.approx(bound + margin, abs=3)
+    assert (figures["min_ps"] >= bound) == passes
+
+
+def test_deadtime_overlap_reads_negative(tmp_path):
+    delays = gate_delays(dead_times_with(6, -100e-12))
+    figures, _ = run_bench("deadtime_drv4", IDEAL, tmp_path, max_step=FINE_STEP, **delays)
+    assert figures["min_ps"] == pytest.approx(-100, abs=10)
+
+
+def test_deadtime_switch1_never_on(tmp_path):
+    figures, run = run_bench("deadtime_drv4", IDEAL, tmp_path, max_step=FINE_STEP, on_delay1=NEVER)
+    assert "on1" not in figures
+    assert figures.get("min_ps") is None
+    assert "failed" in run.stdout + run.stderr
+
+
+@pytest.mark.parametrize("switch", [2, 3, 4])
+def test_miss_deadtime_switch_never_on(tmp_path, switch):
+    figures, _ = run_bench("deadtime_drv4", IDEAL, tmp_path, max_step=FINE_STEP, **{f"on_delay{switch}": NEVER})
+    assert figures[f"dead{switch}_ps"] is None
+    assert figures["min_ps"] == 1.0
+
+
+def test_deadtime_without_gates(tmp_path):
+    figures, run = run_bench("deadtime_drv4", STUCK, tmp_path)
+    assert run.returncode != 0
+    assert figures.get("min_ps") is None
+
+
+# drive
+
+def test_drive_hand_calculation(tmp_path):
+    figures, run = run_bench("drive_drv4", IDEAL, tmp_path, ron=330)
+    assert run.returncode == 0, run.stderr
+    assert figures["sink_ma"] == pytest.approx(VDDIO / 330 * 1e3, rel=0.01)
+    assert figures["source_ma"] == pytest.approx(VDDIO / 330 * 1e3, rel=0.01)
+
+
+@pytest.mark.parametrize("figure", ["sink_ma", "source_ma"])
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("share, passes", [(0.99, False), (1.01, True)])
+def test_drive_just_past_the_limit(tmp_path, figure, corner, share, passes):
+    bound = limit(f"drive_drv4.{figure}", "min", corner)
+    figures, _ = run_bench("drive_drv4", IDEAL, tmp_path, ron=number(VDDIO / (bound * share * 1e-3)))
+    assert figures[figure] == pytest.approx(bound * share, rel=0.002)
+    assert (figures[figure] >= bound) == passes
+
+
+def test_drive_open_switches(tmp_path):
+    figures, _ = run_bench("drive_drv4", IDEAL, tmp_path, ron="1e12")
+    assert abs(figures["sink_ma"]) < 1e-3
+    assert abs(figures["source_ma"]) < 1e-3
+
+
+# a netlist that does not fit the benches
+
+@pytest.mark.parametrize("bench", ["level", "interlock", "deadtime_drv4", "drive_drv4"])
+def test_port_missing_fails_the_run(tmp_path, bench):
+    figures, run = run_bench(bench, PORT_MISSING, tmp_path)
+    assert run.returncode != 0
+    assert not figures
+
+
+def test_misses_are_listed():
+    misses = {name for name in globals() if name.startswith("test_miss_")}
+    assert misses == set(KNOWN_MISSES)

@@ -1,0 +1,120 @@
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = ROOT / "signoff" / "ugstair.toml"
+OWN_DECKS = {
+    "level": "benches/level.sp",
+    "interlock": "benches/interlock.sp",
+    "deadtime_drv4": "benches/deadtime_drv4.sp",
+    "drive_drv4": "benches/drive_drv4.sp",
+}
+MAX_STEP = 500e-12
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+def load_config(path):
+    with open(path, "rb") as handle:
+        config = tomllib.load(handle)
+    included = config.pop("include", [])
+    for other in [included] if isinstance(included, str) else included:
+        for key, value in load_config(ROOT / other).items():
+            if isinstance(value, list):
+                config[key] = config.get(key, []) + value
+            else:
+                config.setdefault(key, value)
+    return config
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumk])?\w*", text.strip().lower())
+    if not match:
+        raise ValueError(f"not a number: {text}")
+    return float(match[1]) * SCALE.get(match[2], 1.0)
+
+
+def deck_lines(path):
+    lines, inside_control = [], False
+    for line in path.read_text().splitlines():
+        word = line.strip().lower()
+        if word.startswith(".control"):
+            inside_control = True
+        elif word.startswith(".endc"):
+            inside_control = False
+        elif word.startswith("+") and lines:
+            lines[-1] += " " + line.strip()[1:]
+        elif not inside_control and word and not word.startswith("*"):
+            lines.append(line.strip())
+    return lines
+
+
+def parameters(lines):
+    found = {}
+    for line in lines:
+        if line.lower().startswith(".param"):
+            for name, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|'[^']*'|\S+)", line[len(".param"):]):
+                found[name.lower()] = value
+    return found
+
+
+def resolve(word, known):
+    inner = word.strip("{}'")
+    return resolve(known[inner.lower()], known) if inner.lower() in known else spice_number(inner)
+
+
+def decks():
+    configured = {entry["name"]: entry["deck"] for entry in load_config(CONFIG).get("bench", []) if "deck" in entry}
+    return OWN_DECKS | configured
+
+
+def bound_figures():
+    config = load_config(CONFIG)
+    benches = {entry["name"] for entry in config.get("bench", []) if "deck" in entry}
+    for row in config.get("spec", []):
+        bench, _, name = row["figure"].partition(".")
+        if bench in benches and not row.get("stretch"):
+            yield bench, name
+
+
+def test_config_reads():
+    assert decks().keys() >= OWN_DECKS.keys()
+    assert ("level", "max_error") in set(bound_figures())
+
+
+@pytest.mark.parametrize("bench", sorted(decks()))
+def test_deck_exists_with_title(bench):
+    path = ROOT / decks()[bench]
+    assert path.is_file(), f"{bench}: no deck {path}"
+    title = path.read_text().splitlines()[0].strip()
+    assert title and not title.startswith("."), f"{bench}: the first line must be a title"
+
+
+@pytest.mark.parametrize("bench, name", sorted(set(bound_figures())))
+def test_bound_figure_is_measured(bench, name):
+    lines = deck_lines(ROOT / decks()[bench])
+    measured = {line.split()[2].lower() for line in lines if re.match(r"(?i)\.meas\w*\s+tran\s+\w+", line)}
+    assert name.lower() in measured, f"{bench}: no .meas for {name}"
+
+
+@pytest.mark.parametrize("bench", sorted(decks()))
+def test_deck_uses_the_study_max_step(bench):
+    lines = deck_lines(ROOT / decks()[bench])
+    transients = [line.split() for line in lines if line.lower().startswith(".tran")]
+    assert transients, f"{bench}: no .tran"
+    known = parameters(lines)
+    for words in transients:
+        assert len(words) >= 5, f"{bench}: '{' '.join(words)}' has no maximum step"
+        assert resolve(words[4], known) == pytest.approx(MAX_STEP), f"{bench}: maximum step is not {MAX_STEP:g} s"
+
+
+@pytest.mark.parametrize("word, value", [("500p", 500e-12), ("0.5n", 0.5e-9), ("1e-9", 1e-9), ("2meg", 2e6), ("5ps", 5e-12)])
+def test_spice_number(word, value):
+    assert spice_number(word) == pytest.approx(value)
+
+
+def test_spice_number_rejects_garbage():
+    with pytest.raises(ValueError):
+        spice_number("{max_step*2}")
