@@ -32,11 +32,11 @@ build/cells/%.cdl: cells/%.py cells/%.toml cells/netlist.py
 
 build/tech/rules.toml: tech/read_rules.py
 	@mkdir -p $(@D)
-	$(PYTHON) tech/read_rules.py --out $@
+	$(PYTHON) -m tech.read_rules --out $@
 
 build/tech/padring.toml: tech/read_io_lef.py
 	@mkdir -p $(@D)
-	$(PYTHON) tech/read_io_lef.py --out $@
+	$(PYTHON) -m tech.read_io_lef --out $@
 
 extract: gds
 	signoff extract $(CONFIG)
@@ -58,8 +58,8 @@ views: lef schematic
 
 # read the kit again into the committed tables
 tech:
-	$(PYTHON) tech/read_rules.py
-	$(PYTHON) tech/read_io_lef.py
+	$(PYTHON) -m tech.read_rules
+	$(PYTHON) -m tech.read_io_lef
 
 clean:
 	rm -rf build

@@ -5,10 +5,10 @@ from pathlib import Path
 
 import gdstk
 
-from layout.devices import METALS, VIAS
-from tech.read_io_lef import KitError as PadError
+from layout.devices import METALS
+from tech.kitfiles import KitError
 from tech.read_io_lef import load as load_padring
-from tech.read_rules import KitError, MissingEntry
+from tech.read_rules import MissingEntry
 from tech.read_rules import load as load_rules
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -53,7 +53,7 @@ def inside(point, box):
     return box[0] - 1e-6 <= x <= box[2] + 1e-6 and box[1] - 1e-6 <= y <= box[3] + 1e-6
 
 
-def abstract(cell, tech, slot, ports, directions):
+def abstract(cell, tech, ports):
     layer_of = {metal: tech.layer(f"{metal}.drawing") for metal in METALS}
     pin_of = {metal: tech.layer(f"{metal}.pin") for metal in METALS}
     text_of = {metal: tech.layer(f"{metal}.text") for metal in METALS}
@@ -144,7 +144,7 @@ def write(cell_name, gds, cdl, out, rules, padring, klass="PAD"):
         raise LefError(f"{gds} has no cell {cell_name}")
     cell = cells[cell_name].flatten()
     ports, directions = read_ports(cdl, cell_name)
-    size, pins, obstructions = abstract(cell, tech, slot, ports, directions)
+    size, pins, obstructions = abstract(cell, tech, ports)
     if abs(size[1] - slot["height"]) > 1e-6 or abs(size[0] / slot["site_width"] - round(size[0] / slot["site_width"])) > 1e-6:
         raise LefError(f"{cell_name} is {size[0]} by {size[1]}, not whole {slot['site']} sites")
     text = render(cell_name, size, slot["site"], pins, directions, obstructions, klass)
@@ -170,7 +170,7 @@ def main(argv=None):
     out = arguments.out or ROOT / "build" / "lef" / f"{arguments.cell}.lef"
     try:
         write(arguments.cell, gds, cdl, out, arguments.rules, arguments.padring, arguments.klass)
-    except (LefError, KitError, PadError, MissingEntry, OSError) as error:
+    except (LefError, KitError, MissingEntry, OSError) as error:
         print(f"lef: {error}", file=sys.stderr)
         return 1
     return 0

@@ -8,7 +8,8 @@ from cells import ugs_drv4 as schematic
 from cells.netlist import NetlistError
 from layout.devices import (Box, Canvas, LayoutError, cut_array, diode, gate_cell, min_via_box, pad_box, switch,
                             tap_ring, tap_strip, via_stack)
-from layout.padslot import draw_pad, draw_slot
+from layout.padslot import draw_pad, draw_slot, load_templates
+from tech.kitfiles import KitError
 
 ROOT = Path(__file__).resolve().parent.parent
 SELECTS = [f"s{k}" for k in range(5)]
@@ -222,8 +223,8 @@ def draw_row(canvas, placed, rows, length, x_start, x_end):
     # rails, well and implants
     ptap = Box(x_start, rows["vss_rail"].y0, x_end, rows["vss_rail"].y1)
     ntap = Box(x_start, rows["vdd_rail"].y0, x_end, rows["vdd_rail"].y1)
-    vss = tap_strip(canvas, ptap, "ptap")
-    vdd = tap_strip(canvas, ntap, "ntap")
+    tap_strip(canvas, ptap, "ptap")
+    tap_strip(canvas, ntap, "ntap")
     low, high = rows["nwell"]
     canvas.rect("NWell", x_start - rule("NW_e1"), low, x_end + rule("NW_e1"), high)
     margin = max(rule("pSD_c"), rule("pSD_i1"))
@@ -258,12 +259,6 @@ def drivers(canvas, tech, slot, drv, trunk_sides, left_band):
     for net, box in pins_a + pins_b:
         router.boxes.setdefault(net, []).append(box)
     return router, (vss_a, vdd_a, vss_b, vdd_b), row_end
-
-
-def lower_rail_to_bands(canvas, rail, y_band, x_positions):
-    for x in x_positions:
-        box = pad_box(canvas, x, rail.yc, "Via2")
-        via_stack(canvas, box, "Metal1", "Metal3")
 
 
 def build(tech, slot, drv):
@@ -320,7 +315,6 @@ def build(tech, slot, drv):
         canvas.box("ThickGateOx", outer.grown(rule("TGO_a")))
         drawn[entry["index"]] = (device, outer, ring_metal)
         x = outer.x1 + ring_gap + (device.active.x0 - outer.x0)
-    nmos_right = x
 
     # pad straps from the NMOS drains
     for index in (0, 1, 2):
@@ -333,7 +327,7 @@ def build(tech, slot, drv):
         device = drawn[index][0]
         strip = device.source_strips[0]
         canvas.rect("Metal1", strip.x0, y, strip.x1, device.source.y1)
-        line = canvas.rect("Metal1", 0.0, y, strip.x1, y + line_height)
+        canvas.rect("Metal1", 0.0, y, strip.x1, y + line_height)
         canvas.pin("Metal1", Box(0.0, y, 0.5, y + line_height), net)
 
     # switch 0 source and the rings to iovss
@@ -378,7 +372,6 @@ def build(tech, slot, drv):
         for xs in (top.x0 + 0.6, top.x1 - 0.6):
             via_stack(canvas, pad_box(canvas, xs, top.yc, "Via2"), "Metal1", "Metal3")
         x = outer.x1 + ring_gap + next_gap
-    pmos_right = x
 
     device = pmos[4][0]
     for strip in device.source_strips:
@@ -454,19 +447,13 @@ def main(argv=None):
     parser.add_argument("--sizes", default=str(schematic.SIZES))
     parser.add_argument("--out", default=str(ROOT / "build" / "gds" / "ugs_drv4.gds"))
     arguments = parser.parse_args(argv)
-    from layout.padslot import load_templates
     try:
         tech, slot = load_templates(arguments.rules, arguments.padring)
         drv = schematic.load(arguments.sizes)
         canvas = build(tech, slot, drv)
-    except (LayoutError, NetlistError, KeyError, ValueError, OSError) as error:
+    except (LayoutError, NetlistError, KitError, KeyError, ValueError, OSError) as error:
         print(f"ugs_drv4: {error}", file=sys.stderr)
         return 1
-    except Exception as error:
-        if type(error).__name__ in ("KitError", "MissingEntry"):
-            print(f"ugs_drv4: {error}", file=sys.stderr)
-            return 1
-        raise
     out = Path(arguments.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     library = gdstk.Library(unit=1e-6, precision=1e-9)

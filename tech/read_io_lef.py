@@ -1,12 +1,11 @@
 import argparse
-import json
 import math
-import os
 import re
 import sys
-import tempfile
 import tomllib
 from pathlib import Path
+
+from tech.kitfiles import KitError, default_pdk_root, is_number, kit_file, read_text, toml_value, write_atomic
 
 POWER_NETS = ["iovdd", "iovss", "vdd", "vss"]
 PAD_PIN = "pad"
@@ -22,37 +21,6 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)"
 RECT_LINE = re.compile(rf"RECT\s+(?:MASK\s+\d+\s+)?({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s*;")
 SIZE_LINE = re.compile(rf"SIZE\s+({NUMBER})\s+BY\s+({NUMBER})\s*;")
 EDGE_TOLERANCE = 1e-6
-
-
-class KitError(Exception):
-    pass
-
-
-def default_pdk_root():
-    return os.environ.get("PDK_ROOT", "/opt/pdk")
-
-
-def kit_file(pdk_root, kit, relative):
-    root = Path(pdk_root)
-    if not root.is_dir():
-        raise KitError(f"PDK root {root} not found")
-    if not (root / kit).is_dir():
-        raise KitError(f"kit {kit} not installed under {root}")
-    path = root / kit / relative
-    if not path.is_file():
-        raise KitError(f"missing kit file {path}")
-    return path
-
-
-def read_text(path):
-    try:
-        return path.read_text(encoding="utf-8")
-    except (OSError, UnicodeDecodeError) as error:
-        raise KitError(f"cannot read {path}: {error}") from None
-
-
-def is_number(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
 # lef blocks
@@ -244,13 +212,6 @@ def shape_key(shape):
 
 # table text
 
-def toml_value(value):
-    if isinstance(value, str):
-        return json.dumps(value)
-    if isinstance(value, list):
-        return "[" + ", ".join(toml_value(item) for item in value) + "]"
-    return repr(value)
-
 
 def render(table):
     lines = [
@@ -264,30 +225,6 @@ def render(table):
             lines += ["", f"[[{section}]]"]
             lines += [f"{field} = {toml_value(entry[field])}" for field in fields]
     return "\n".join(lines) + "\n"
-
-
-def current_umask():
-    mask = os.umask(0)
-    os.umask(mask)
-    return mask
-
-
-def write_atomic(path, text):
-    path = Path(path)
-    if not path.parent.is_dir():
-        raise KitError(f"output folder {path.parent} not found")
-    handle = tempfile.NamedTemporaryFile("w", encoding="utf-8", dir=path.parent,
-                                         prefix=f".{path.name}.", suffix=".tmp", delete=False)
-    try:
-        with handle:
-            handle.write(text)
-        os.chmod(handle.name, 0o666 & ~current_umask())
-        os.replace(handle.name, path)
-    except BaseException as error:
-        os.unlink(handle.name)
-        if isinstance(error, OSError):
-            raise KitError(f"cannot write {path}: {error}") from None
-        raise
 
 
 # loading and checking

@@ -33,8 +33,7 @@ def out_dir(tmp_path):
 
 
 def run_reader(*args):
-    return subprocess.run([sys.executable, str(ROOT / "tech" / "read_io_lef.py"), *args],
-                          capture_output=True, text=True)
+    return subprocess.run([sys.executable, "-m", "tech.read_io_lef", *args], cwd=ROOT, capture_output=True, text=True)
 
 
 def expect_failure(out_dir, *args, words=()):

@@ -35,8 +35,7 @@ def out_dir(tmp_path):
 
 
 def run_reader(*args):
-    return subprocess.run([sys.executable, str(ROOT / "tech" / "read_rules.py"), *args],
-                          capture_output=True, text=True)
+    return subprocess.run([sys.executable, "-m", "tech.read_rules", *args], cwd=ROOT, capture_output=True, text=True)
 
 
 def expect_failure(out_dir, *args, words=()):
