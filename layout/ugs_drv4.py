@@ -343,14 +343,7 @@ def build(tech, slot, drv):
     # pad diodes to iovss, under the pad straps
     x_diode = 48.0
     length, width_diode = schematic.DIODE["l"], schematic.DIODE["w"]
-    diodes = []
-    for k, y in enumerate((14.0, 16.5)):
-        diodes.append(diode(canvas, x_diode, y, "dantenna", length, width_diode))
-    inside = Box(x_diode - 0.6, 14.0 - 0.6, x_diode + length + 0.6, 16.5 + width_diode + 0.6)
-    outer, ring_metal = tap_ring(canvas, inside, "ptap")
-    for side in ("left", "right"):
-        piece = ring_metal[side][0]
-        via_stack(canvas, pad_box(canvas, piece.xc, piece.yc, "Via2"), "Metal1", "Metal3")
+    diodes, _ = diode_pair(canvas, x_diode, (14.0, 16.5), "dantenna", length, width_diode)
     sheet = (x_diode + 1.0, x_diode + length - 1.0)
 
     # PMOS switches and diodes under the iovdd bands
@@ -380,15 +373,7 @@ def build(tech, slot, drv):
     canvas.rect("Metal1", 0.0, device.source.y0, device.source.x0 + 0.3, device.source.y1)
     canvas.pin("Metal1", Box(0.0, device.source.y0, 0.5, device.source.y1), "t3")
 
-    p_diodes = []
-    for k, y in enumerate((70.0, 72.5)):
-        p_diodes.append(diode(canvas, x_diode, y, "dpantenna", length, width_diode))
-    inside = Box(x_diode - 0.8, 70.0 - 0.8, x_diode + length + 0.8, 72.5 + width_diode + 0.8)
-    outer_diodes, ring_metal = tap_ring(canvas, inside, "ntap")
-    for side in ("left", "right"):
-        piece = ring_metal[side][0]
-        via_stack(canvas, pad_box(canvas, piece.xc, piece.yc, "Via2"), "Metal1", "Metal3")
-    well = outer_diodes
+    p_diodes, well = diode_pair(canvas, x_diode, (70.0, 72.5), "dpantenna", length, width_diode)
     for _, outer, _ in pmos.values():
         well = well.union(outer)
     canvas.box("NWell", well.grown(rule("NW_e1") + 0.1))
@@ -427,6 +412,19 @@ def build(tech, slot, drv):
         canvas.box("Metal2", box)
         canvas.pin("Metal2", box, net)
     return canvas
+
+
+def diode_pair(canvas, x, ys, kind, length, width):
+    """Two pad diodes along x in one tap ring, tied up to the band above on the ring's sides."""
+    diodes = [diode(canvas, x, y, kind, length, width) for y in ys]
+    ring = "ptap" if kind == "dantenna" else "ntap"
+    margin = 0.6 if ring == "ptap" else 0.8
+    inside = Box(x - margin, min(ys) - margin, x + length + margin, max(ys) + width + margin)
+    outer, ring_metal = tap_ring(canvas, inside, ring)
+    for side in ("left", "right"):
+        piece = ring_metal[side][0]
+        via_stack(canvas, pad_box(canvas, piece.xc, piece.yc, "Via2"), "Metal1", "Metal3")
+    return diodes, outer
 
 
 def band_ranges(slot, net):

@@ -1,9 +1,10 @@
 import re
 import subprocess
-import tomllib
 from pathlib import Path
 
 import pytest
+
+from support import load_config
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -11,32 +12,16 @@ CONFIG = ROOT / "signoff" / "ugstair.toml"
 KNOWN_MISSES = {
     "test_miss_deadtime_switch_never_on": "min() skips a failed dead time unless last, so a switch never turning on reads min_ps = 1",
 }
-
 IDEAL = CASES / "drv4_ideal.sp"
 STUCK = CASES / "drv4_stuck.sp"
 PORT_MISSING = CASES / "drv4_port_missing.sp"
-
 # The ideal gates cross their threshold within 1 ps, so the timing benches need a step that resolves
 # a crossing to a few ps. The decks' 500 ps would put it anywhere inside one step.
 FINE_STEP = "5p"
-
 VDDIO = 3.3
 LEVEL_HOLD = 20e-9
 SHORTEST_DELAY = 100e-12
 NEVER = "100n"
-
-
-def load_config(path):
-    with open(path, "rb") as handle:
-        config = tomllib.load(handle)
-    included = config.pop("include", [])
-    for other in [included] if isinstance(included, str) else included:
-        for key, value in load_config(ROOT / other).items():
-            if isinstance(value, list):
-                config[key] = config.get(key, []) + value
-            else:
-                config.setdefault(key, value)
-    return config
 
 
 def limit(figure, bound, corner=None):

@@ -1,8 +1,9 @@
 import re
-import tomllib
 from pathlib import Path
 
 import pytest
+
+from support import load_config
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "ugstair.toml"
@@ -14,19 +15,6 @@ OWN_DECKS = {
 }
 MAX_STEP = 500e-12
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-
-
-def load_config(path):
-    with open(path, "rb") as handle:
-        config = tomllib.load(handle)
-    included = config.pop("include", [])
-    for other in [included] if isinstance(included, str) else included:
-        for key, value in load_config(ROOT / other).items():
-            if isinstance(value, list):
-                config[key] = config.get(key, []) + value
-            else:
-                config.setdefault(key, value)
-    return config
 
 
 def spice_number(text):

@@ -1,19 +1,16 @@
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import gdstk
 import numpy as np
 import pytest
 
+from layout.devices import Box, Canvas, LayoutError, cut_array, cut_positions
+from layout.ugs_drv4 import Router
+from support import expect_failure as support_failure, run_module, sizes_with
+from tech import read_io_lef, read_rules
+
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-
-from layout.devices import Box, Canvas, LayoutError, cut_array, cut_positions  # noqa: E402
-from layout.ugs_drv4 import Router  # noqa: E402
-from tech import read_io_lef, read_rules  # noqa: E402
-
 RULES = ROOT / "tech" / "rules.toml"
 PADRING = ROOT / "tech" / "padring.toml"
 SIZES = ROOT / "cells" / "ugs_drv4.toml"
@@ -32,7 +29,7 @@ def slot():
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("build")
-    result = run_layout("--out", str(folder / "ugs_drv4.gds"))
+    result = run_module("layout.ugs_drv4", "--out", str(folder / "ugs_drv4.gds"))
     assert result.returncode == 0, result.stderr
     assert result.stderr == ""
     assert [path.name for path in folder.iterdir()] == ["ugs_drv4.gds"]
@@ -57,18 +54,6 @@ def rectangles(cell):
 @pytest.fixture
 def canvas(tech):
     return Canvas(tech, "scratch")
-
-
-@pytest.fixture
-def out_dir(tmp_path):
-    folder = tmp_path / "out"
-    folder.mkdir()
-    return folder
-
-
-def run_layout(*args):
-    return subprocess.run([sys.executable, "-m", "layout.ugs_drv4", *args],
-                          cwd=ROOT, capture_output=True, text=True)
 
 
 def nm(value):
@@ -114,6 +99,10 @@ def nearest_squared_gaps(boxes, window=1000, chunk=256):
 
 
 # the built cell
+
+def expect_failure(out_dir, *args, words=()):
+    return support_failure("layout.ugs_drv4", "ugs_drv4", out_dir / "ugs_drv4.gds", *args, words=words)
+
 
 def test_single_top_cell(library):
     assert [cell.name for cell in library.top_level()] == ["ugs_drv4"]
@@ -334,31 +323,6 @@ def without_rule(tmp_path, rule):
     path = tmp_path / "rules.toml"
     path.write_text(text)
     return path
-
-
-def sizes_with(tmp_path, section, old, new):
-    text = SIZES.read_text()
-    start = text.index(f"[{section}]\n")
-    end = text.find("\n[", start + 1)
-    end = len(text) if end < 0 else end
-    block = text[start:end]
-    assert old in block
-    path = tmp_path / "sizes.toml"
-    path.write_text(text[:start] + block.replace(old, new, 1) + text[end:])
-    return path
-
-
-def expect_failure(out_dir, *args, words=()):
-    out = out_dir / "ugs_drv4.gds"
-    result = run_layout(*args, "--out", str(out))
-    assert result.returncode == 1
-    lines = result.stderr.strip().splitlines()
-    assert len(lines) == 1, result.stderr
-    assert lines[0].startswith("ugs_drv4: ")
-    for word in words:
-        assert word in lines[0]
-    assert not out.exists()
-    assert list(out_dir.iterdir()) == []
 
 
 def test_missing_rules_file_fails(tmp_path, out_dir):

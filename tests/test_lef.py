@@ -5,11 +5,10 @@ from pathlib import Path
 import gdstk
 import pytest
 
+from support import expect_failure as support_failure, run_module
+from tech import read_rules
+
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-
-from tech import read_rules  # noqa: E402
-
 LEF = ROOT / "lef" / "ugs_drv4.lef"
 CDL = ROOT / "cells" / "ugs_drv4.cdl"
 PORTS = ["pad", "s0", "s1", "s2", "s3", "s4", "t1", "t2", "t3", "iovdd", "iovss", "vdd", "vss"]
@@ -28,22 +27,11 @@ def built(tmp_path_factory):
 @pytest.fixture(scope="module")
 def written(built, tmp_path_factory):
     folder = tmp_path_factory.mktemp("lef")
-    result = run_lef("ugs_drv4", "--gds", str(built), "--out", str(folder / "ugs_drv4.lef"))
+    result = run_module("layout.lef", "ugs_drv4", "--gds", str(built), "--out", str(folder / "ugs_drv4.lef"))
     assert result.returncode == 0, result.stderr
     assert result.stderr == ""
     assert [path.name for path in folder.iterdir()] == ["ugs_drv4.lef"]
     return (folder / "ugs_drv4.lef").read_text()
-
-
-@pytest.fixture
-def out_dir(tmp_path):
-    folder = tmp_path / "out"
-    folder.mkdir()
-    return folder
-
-
-def run_lef(*args):
-    return subprocess.run([sys.executable, "-m", "layout.lef", *args], cwd=ROOT, capture_output=True, text=True)
 
 
 def pins(text):
@@ -65,6 +53,10 @@ def pins(text):
 
 
 # committed abstract
+
+def expect_failure(out_dir, *args, words=()):
+    return support_failure("layout.lef", "lef", out_dir / "ugs_drv4.lef", "ugs_drv4", *args, words=words)
+
 
 def test_command_reproduces_committed_lef(written):
     assert written == LEF.read_text()
@@ -90,18 +82,6 @@ def test_macro_size(written):
 
 
 # bad inputs
-
-def expect_failure(out_dir, *args, words=()):
-    out = out_dir / "ugs_drv4.lef"
-    result = run_lef("ugs_drv4", *args, "--out", str(out))
-    assert result.returncode == 1
-    lines = result.stderr.strip().splitlines()
-    assert len(lines) == 1, result.stderr
-    assert lines[0].startswith("lef: ")
-    for word in words:
-        assert word in lines[0]
-    assert list(out_dir.iterdir()) == []
-
 
 def changed_cdl(tmp_path, old, new):
     text = CDL.read_text()

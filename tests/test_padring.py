@@ -1,15 +1,12 @@
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
+from support import expect_failure as support_failure, run_module
+from tech import read_io_lef
+
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-
-from tech import read_io_lef  # noqa: E402
-
 KIT = read_io_lef.DEFAULT_KIT
 CELL = read_io_lef.DEFAULT_CELL
 PDK_ROOT = Path(read_io_lef.default_pdk_root())
@@ -25,29 +22,6 @@ def kit_copy(tmp_path):
     return root
 
 
-@pytest.fixture
-def out_dir(tmp_path):
-    folder = tmp_path / "out"
-    folder.mkdir()
-    return folder
-
-
-def run_reader(*args):
-    return subprocess.run([sys.executable, "-m", "tech.read_io_lef", *args], cwd=ROOT, capture_output=True, text=True)
-
-
-def expect_failure(out_dir, *args, words=()):
-    result = run_reader(*args, "--out", str(out_dir / "padring.toml"))
-    assert result.returncode == 1
-    lines = result.stderr.strip().splitlines()
-    assert len(lines) == 1, result.stderr
-    assert lines[0].startswith("read_io_lef: ")
-    for word in words:
-        assert word in lines[0]
-    assert list(out_dir.iterdir()) == []
-    return lines[0]
-
-
 def edit_macro(kit_root, old, new):
     path = kit_root / KIT / read_io_lef.LEF_FILE
     text = path.read_text()
@@ -60,13 +34,17 @@ def edit_macro(kit_root, old, new):
 
 # committed table
 
+def expect_failure(out_dir, *args, words=()):
+    return support_failure("tech.read_io_lef", "read_io_lef", out_dir / "padring.toml", *args, words=words)
+
+
 def test_committed_table_matches_kit():
     table = read_io_lef.load(TABLE)
     assert read_io_lef.compare(table, read_io_lef.read_kit(PDK_ROOT, KIT, CELL)) == []
 
 
 def test_command_reproduces_committed_table(kit_copy, out_dir):
-    result = run_reader("--pdk-root", str(kit_copy), "--kit", KIT, "--cell", CELL,
+    result = run_module("tech.read_io_lef", "--pdk-root", str(kit_copy), "--kit", KIT, "--cell", CELL,
                         "--out", str(out_dir / "padring.toml"))
     assert result.returncode == 0, result.stderr
     assert result.stderr == ""
@@ -156,7 +134,7 @@ def test_failure_keeps_previous_table(kit_copy, out_dir):
     previous = out_dir / "padring.toml"
     previous.write_text(TABLE.read_text())
     edit_macro(kit_copy, "RECT 38.145 167.000 41.855 180.000 ;", "RECT 38.145 167.000 41.855 ;")
-    result = run_reader("--pdk-root", str(kit_copy), "--out", str(previous))
+    result = run_module("tech.read_io_lef", "--pdk-root", str(kit_copy), "--out", str(previous))
     assert result.returncode == 1
     assert previous.read_text() == TABLE.read_text()
     assert [path.name for path in out_dir.iterdir()] == ["padring.toml"]

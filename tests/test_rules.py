@@ -1,16 +1,13 @@
 import re
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
+from support import expect_failure as support_failure, run_module
+from tech import read_rules
+
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-
-from tech import read_rules  # noqa: E402
-
 KIT = read_rules.DEFAULT_KIT
 PDK_ROOT = Path(read_rules.default_pdk_root())
 TABLE = ROOT / "tech" / "rules.toml"
@@ -27,29 +24,6 @@ def kit_copy(tmp_path):
     return root
 
 
-@pytest.fixture
-def out_dir(tmp_path):
-    folder = tmp_path / "out"
-    folder.mkdir()
-    return folder
-
-
-def run_reader(*args):
-    return subprocess.run([sys.executable, "-m", "tech.read_rules", *args], cwd=ROOT, capture_output=True, text=True)
-
-
-def expect_failure(out_dir, *args, words=()):
-    result = run_reader(*args, "--out", str(out_dir / "rules.toml"))
-    assert result.returncode == 1
-    lines = result.stderr.strip().splitlines()
-    assert len(lines) == 1, result.stderr
-    assert lines[0].startswith("read_rules: ")
-    for word in words:
-        assert word in lines[0]
-    assert list(out_dir.iterdir()) == []
-    return lines[0]
-
-
 def edit(path, old, new):
     text = path.read_text()
     assert old in text
@@ -58,13 +32,17 @@ def edit(path, old, new):
 
 # committed table
 
+def expect_failure(out_dir, *args, words=()):
+    return support_failure("tech.read_rules", "read_rules", out_dir / "rules.toml", *args, words=words)
+
+
 def test_committed_table_matches_kit():
     table = read_rules.load(TABLE)
     assert read_rules.compare(table, read_rules.read_kit(PDK_ROOT, KIT)) == []
 
 
 def test_command_reproduces_committed_table(kit_copy, out_dir):
-    result = run_reader("--pdk-root", str(kit_copy), "--kit", KIT, "--out", str(out_dir / "rules.toml"))
+    result = run_module("tech.read_rules", "--pdk-root", str(kit_copy), "--kit", KIT, "--out", str(out_dir / "rules.toml"))
     assert result.returncode == 0, result.stderr
     assert result.stderr == ""
     assert (out_dir / "rules.toml").read_text() == TABLE.read_text()
@@ -143,7 +121,7 @@ def test_failure_keeps_previous_table(kit_copy, out_dir):
     previous = out_dir / "rules.toml"
     previous.write_text(TABLE.read_text())
     (kit_copy / KIT / read_rules.MAP_FILE).unlink()
-    result = run_reader("--pdk-root", str(kit_copy), "--out", str(previous))
+    result = run_module("tech.read_rules", "--pdk-root", str(kit_copy), "--out", str(previous))
     assert result.returncode == 1
     assert previous.read_text() == TABLE.read_text()
     assert [path.name for path in out_dir.iterdir()] == ["rules.toml"]

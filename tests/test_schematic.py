@@ -1,39 +1,14 @@
-import subprocess
-import sys
 from collections import Counter
 from pathlib import Path
 
 import pytest
 
+from support import expect_failure as support_failure, run_module, sizes_with
+
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "cells" / "ugs_drv4.toml"
 CDL = ROOT / "cells" / "ugs_drv4.cdl"
 PORTS = ["pad", "s0", "s1", "s2", "s3", "s4", "t1", "t2", "t3", "iovdd", "iovss", "vdd", "vss"]
-
-
-@pytest.fixture
-def out_dir(tmp_path):
-    folder = tmp_path / "out"
-    folder.mkdir()
-    return folder
-
-
-def run_schematic(*args):
-    return subprocess.run([sys.executable, "-m", "cells.ugs_drv4", *args],
-                          cwd=ROOT, capture_output=True, text=True)
-
-
-def sizes_with(tmp_path, section, old, new):
-    """A copy of the committed sizes with one change inside one [section]."""
-    text = SIZES.read_text()
-    start = text.index(f"[{section}]\n")
-    end = text.find("\n[", start + 1)
-    end = len(text) if end < 0 else end
-    block = text[start:end]
-    assert old in block
-    path = tmp_path / "sizes.toml"
-    path.write_text(text[:start] + block.replace(old, new, 1) + text[end:])
-    return path
 
 
 def devices(text):
@@ -42,8 +17,12 @@ def devices(text):
 
 # committed schematic
 
+def expect_failure(out_dir, sizes, words):
+    return support_failure("cells.ugs_drv4", "ugs_drv4", out_dir / "ugs_drv4.cdl", "--sizes", str(sizes), words=words)
+
+
 def test_command_reproduces_committed_cdl(out_dir):
-    result = run_schematic("--out", str(out_dir / "ugs_drv4.cdl"))
+    result = run_module("cells.ugs_drv4", "--out", str(out_dir / "ugs_drv4.cdl"))
     assert result.returncode == 0, result.stderr
     assert result.stderr == ""
     assert (out_dir / "ugs_drv4.cdl").read_text() == CDL.read_text()
@@ -83,17 +62,6 @@ def test_switches_follow_sizes():
 
 
 # bad inputs
-
-def expect_failure(out_dir, sizes, words):
-    result = run_schematic("--sizes", str(sizes), "--out", str(out_dir / "ugs_drv4.cdl"))
-    assert result.returncode == 1
-    lines = result.stderr.strip().splitlines()
-    assert len(lines) == 1, result.stderr
-    assert lines[0].startswith("ugs_drv4: ")
-    for word in words:
-        assert word in lines[0]
-    assert list(out_dir.iterdir()) == []
-
 
 def test_missing_sizes_file_fails(tmp_path, out_dir):
     expect_failure(out_dir, tmp_path / "absent.toml", ["absent.toml", "no such sizes file"])

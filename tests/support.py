@@ -1,0 +1,50 @@
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def run_module(module, *args):
+    return subprocess.run([sys.executable, "-m", module, *args], cwd=ROOT, capture_output=True, text=True)
+
+
+def expect_failure(module, program, out, *args, words=()):
+    """Run a command that must fail with one line naming the problem, and leave its folder empty."""
+    result = run_module(module, *args, "--out", str(out))
+    assert result.returncode == 1
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1, result.stderr
+    assert lines[0].startswith(f"{program}: ")
+    for word in words:
+        assert word in lines[0]
+    assert list(out.parent.iterdir()) == []
+    return lines[0]
+
+
+def sizes_with(tmp_path, section, old, new):
+    """A copy of the committed sizes with one change inside one [section]."""
+    text = (ROOT / "cells" / "ugs_drv4.toml").read_text()
+    start = text.index(f"[{section}]\n")
+    end = text.find("\n[", start + 1)
+    end = len(text) if end < 0 else end
+    block = text[start:end]
+    assert old in block
+    path = tmp_path / "sizes.toml"
+    path.write_text(text[:start] + block.replace(old, new, 1) + text[end:])
+    return path
+
+
+def load_config(path):
+    """A signoff configuration with its included files added in."""
+    with open(path, "rb") as handle:
+        config = tomllib.load(handle)
+    included = config.pop("include", [])
+    for other in [included] if isinstance(included, str) else included:
+        for key, value in load_config(ROOT / other).items():
+            if isinstance(value, list):
+                config[key] = config.get(key, []) + value
+            else:
+                config.setdefault(key, value)
+    return config
