@@ -8,7 +8,7 @@ CDL = $(CELLS:%=build/cells/%.cdl)
 TABLES = build/tech/rules.toml build/tech/padring.toml
 LAYOUT_SOURCES = layout/devices.py layout/padslot.py tech/rules.toml tech/padring.toml
 
-.PHONY: all gds lef schematic tables extract signoff test pytest views tech clean
+.PHONY: all gds lef schematic tables segments extract signoff test pytest views tech clean
 
 all: signoff
 
@@ -19,6 +19,12 @@ lef: $(LEF)
 schematic: $(CDL)
 
 tables: $(TABLES)
+
+# test rows of each cell between kit pads and fillers, for an abutment run of the kit's DRC
+segments: $(CELLS:%=build/seg/seg_%.gds)
+
+build/seg/seg_%.gds: build/gds/%.gds layout/seg.py
+	$(PYTHON) -m layout.seg $* --gds $< --out $@
 
 build/gds/%.gds: layout/%.py cells/%.py cells/%.toml cells/netlist.py $(LAYOUT_SOURCES)
 	$(PYTHON) -m layout.$* --out $@

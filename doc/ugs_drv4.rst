@@ -56,7 +56,7 @@ The sizes are parameters of one file, ``cells/ugs_drv4.toml``. ``cells/ugs_drv4.
      - 0.6
      - 8
 
-These widths are starting values. The switch-width sweep sets them from transient steps at ss and is not run yet.
+These widths are starting values. Each is about twice the width that gives 167 ohm at tt by the switch-quality figures of the architecture (at L = 0.45 um for NMOS and 0.4 um for PMOS, scaled by length for switches 0 and 4), because on-resistance grows 1.5 to 2.0 times from tt to ss. The switch-width sweep sets them from transient steps at ss and is not run yet.
 
 Ports
 -----
@@ -97,7 +97,7 @@ The layout uses no kit cell or PCell. It is drawn with gdstk from ``tech/rules.t
 Results
 -------
 
-The figures below are from ``signoff run signoff/ugstair.toml`` on the extracted netlist, run on 2026-12-19 (``build/signoff/ugstair/spec/values.csv``).
+The figures below are from ``signoff run signoff/ugstair.toml`` on the extracted netlist, run on 2026-12-19 at 22:22 UTC (``build/signoff/ugstair/spec/values.csv``). Each row is one of the configuration's own rows on the benches in ``benches/``.
 
 .. list-table::
    :header-rows: 1
@@ -106,22 +106,41 @@ The figures below are from ``signoff run signoff/ugstair.toml`` on the extracted
      - Limit
      - tt
      - ss
-   * - drv4_level, largest gap between the pad and the selected level
-     - at most 0.02 of VDDIO/4
-     - 4.1e-5
-     - 2.4e-5
-   * - sink current of switch 0, pad at iovdd (mA)
+   * - drv4_level, largest gap between the pad and the selected level (of VDDIO/4)
+     - at most 0.02
+     - 2.9e-5
+     - 2.7e-5
+   * - drv4_sink, switch 0 with the pad held at iovdd (mA)
      - at least 4.0 at tt, 2.3 at ss
      - 9.18
      - 5.44
-   * - source current of switch 4, pad at iovss (mA)
+   * - drv4_source, switch 4 with the pad held at iovss (mA)
      - at least 4.0 at tt, 2.3 at ss
      - 9.56
      - 5.65
+   * - drv4_interlock_overlap, switches 1 and 3 conducting together (ps)
+     - at most 0
+     - 0
+     - 0
+   * - drv4_interlock_order, switch 3 on after switch 1 off (ns)
+     - at least 0
+     - 1.03
+     - 1.62
+   * - drv4_dead_time, least time with no switch conducting (ps)
+     - at least 50
+     - 875
+     - 1377
 
-drc, lvs, pex, lef and original pass in the same run. The kit's DRC deck runs without its antenna and density rules, which signoff leaves out for a single cell.
+drc, lvs, pex, lef, original and rebuilt pass in the same run. The kit's DRC deck runs without its antenna and density rules, which signoff leaves out for a single cell.
+
+The dead time is long against the step: the least one takes about a third of the 2.5 ns step at tt and of the 3.75 ns step assumed at ss, and the pad floats during it. The interlock passes through up to nine gate delays, and the switch-width sweep has to size the drivers with this in view.
+
+Abutment
+--------
+
+``make segments`` places the cell in a test row, ``build/seg/seg_ugs_drv4.gds``, made by ``layout/seg.py``: a kit ``sg13g2_IOPadOut4mA``, a kit ``sg13g2_Filler200``, the cell, a filler, a pad, the cell mirrored, a pad, the cell and the cell mirrored. The kit's DRC deck (``run_drc.py --mp=4 --no_density`` with ``sg13g2_tech_default.json``) found no violation in this row on 2026-12-19 at 22:27 UTC. The antenna and density rules were not run, and the row has no schematic, so LVS of the row was not run. The row is not yet a cell of ``signoff/ugstair.toml``.
 
 Open items
 ----------
 
-The cell has not been placed beside kit pads or fillers, so abutment is unproven until the seg_* assemblies are built. The ring bands reach the side edges, but the front-end layers keep at least 1 um from them, and the kit's edge strips of well ties are not drawn. No ESD rating is claimed.
+The kit's edge strips of well ties are not drawn, because each switch and diode pair carries its own tie ring. No ESD rating is claimed.
