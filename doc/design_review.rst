@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the release 1 plan, held before design work, gave the findings R1 to R7 and P1 to P3, and a second reading of the plan and the specification added the cases S1 to S4. This table keeps each finding with the fix taken and the test or run that covers it. Where the part that carries the fix is not built yet, the entry says pending and names that part. Every run named here is part of ``signoff run signoff/ugstair.toml`` or ``make test``.
+The design review of the release 1 plan, held before design work, gave the findings R1 to R7 and P1 to P3, and a second reading of the plan and the specification added the cases S1 to S4. This table keeps each finding with the fix taken and the test or run that covers it. Where the part that carries the fix is not built yet, the entry says pending and names that part. Every run named here is part of ``signoff run signoff/ugstair.toml`` or ``make test``, except the kit's DRC of the test row ``seg_ugs_drv4``, which the cell's notes describe.
 
 First review
 ------------
