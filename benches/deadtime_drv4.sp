@@ -4,7 +4,7 @@ ugs_drv4 dead time bench
 .param edge=100p
 .param step={vddio/4}
 
-* Keep the maximum step at 500 ps. The kit's pad diodes stall the transient at ss with 100 ps and less.
+* Keep the maximum step at 500 ps. The kit's pad diodes stall the transient with 50 ps and less at ss, so 100 ps runs with little margin.
 .param max_step=500p
 
 * Selects change every sequencer step: 2.5 ns at tt, and 1.5 times that at ss until ugs_seq4 is

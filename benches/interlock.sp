@@ -4,7 +4,7 @@ ugs_drv4 interlock bench
 .param edge=100p overlap_start=5n overlap_stop=15n stop=30n
 .param step={vddio/4}
 
-* Keep the maximum step at 500 ps. The kit's pad diodes stall the transient at ss with 100 ps and less.
+* Keep the maximum step at 500 ps. The kit's pad diodes stall the transient with 50 ps and less at ss, so 100 ps runs with little margin.
 .param max_step=500p
 
 * A switch counts as conducting from a gate-source voltage of 0.3 V, well below the hv threshold, so any overlap is caught early.

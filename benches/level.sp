@@ -4,7 +4,7 @@ ugs_drv4 level bench
 .param hold=20n edge=100p
 .param step={vddio/4}
 
-* Keep the maximum step at 500 ps. The kit's pad diodes stall the transient at ss with 100 ps and less.
+* Keep the maximum step at 500 ps. The kit's pad diodes stall the transient with 50 ps and less at ss, so 100 ps runs with little margin.
 .param max_step=500p
 
 * supplies and levels
