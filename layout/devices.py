@@ -55,9 +55,6 @@ class Canvas:
     def snap(self, value):
         return round(round(value / self.grid) * self.grid, 6)
 
-    def snap_down(self, value):
-        return round(math.floor(value / self.grid + 1e-6) * self.grid, 6)
-
     def snap_up(self, value):
         return round(math.ceil(value / self.grid - 1e-6) * self.grid, 6)
 
@@ -106,14 +103,17 @@ def cut_positions(start, stop, size, space):
 def cut_array(canvas, layer, box, size, space, space_array=None, array_count=None):
     xs = cut_positions(box.x0, box.x1, size, space)
     ys = cut_positions(box.y0, box.y1, size, space)
+
+    # a large array takes the wider spacing of its own rule
     if space_array is not None and len(xs) > array_count and len(ys) > array_count:
-        xs = cut_positions(box.x0, box.x1, size, space_array)
-        ys = cut_positions(box.y0, box.y1, size, space_array)
+        space = space_array
+        xs = cut_positions(box.x0, box.x1, size, space)
+        ys = cut_positions(box.y0, box.y1, size, space)
     if not xs or not ys:
         raise LayoutError(f"no room for a {layer} cut in {box}")
     snapped_x = canvas.snap(xs[0])
     snapped_y = canvas.snap(ys[0])
-    pitch = size + (space_array if space_array is not None and len(xs) > array_count and len(ys) > array_count else space)
+    pitch = size + space
     for i in range(len(xs)):
         for j in range(len(ys)):
             x = snapped_x + i * pitch
@@ -175,15 +175,14 @@ def pad_box(canvas, x, y, via_name="Via1"):
 
 # wells and taps
 
-def tap_strip(canvas, box, kind, metal=True):
+def tap_strip(canvas, box, kind):
     """A p-tap (ptap1, to the substrate) or n-tap (ntap1, in NWell) strip with a row of contacts."""
     canvas.box("Activ", box)
     if kind == "ptap":
         canvas.box("pSD", box.grown(canvas.rule("pSD_c1") + canvas.rule("Cnt_g2")))
     inner = box.grown(-canvas.rule("Cnt_c"))
     contacts(canvas, inner)
-    if metal:
-        canvas.box("Metal1", metal_over_contacts(canvas, inner))
+    canvas.box("Metal1", metal_over_contacts(canvas, inner))
     return box
 
 
@@ -192,12 +191,12 @@ def metal_over_contacts(canvas, inner):
     return inner.grown(endcap)
 
 
-def tap_ring(canvas, inside, kind, width=None, metal_sides=("bottom", "top", "left", "right"), gaps=None):
+def tap_ring(canvas, inside, kind, metal_sides=("bottom", "top", "left", "right"), gaps=None):
     """A closed tap ring around the box inside; Metal1 and contacts only on metal_sides, less the gaps.
 
     gaps maps a side to ranges along it (x for bottom and top, y for left and right) left open in Metal1.
     """
-    width = width or tap_width(canvas)
+    width = tap_width(canvas)
     gaps = gaps or {}
     outer = inside.grown(width)
     sides = {
@@ -262,9 +261,8 @@ class Switch:
         self.gate = None
         self.source = None
         self.drain = None
-        self.outline = None
+        self.active = None
         self.source_strips = []
-        self.drain_strips = []
 
 
 def sd_widths(canvas):
@@ -278,11 +276,11 @@ def strip_width(canvas):
     return canvas.snap_up(max(canvas.rule("V1_a") + 2 * canvas.rule("V1_c"), canvas.rule("Cnt_a"), canvas.rule("Mn_a")) + 0.05)
 
 
-def switch(canvas, x, y, kind, finger, length, fingers, gate_up=True):
+def switch(canvas, x, y, kind, finger, length, fingers):
     """An hv switch with its fingers along x from (x, y), the bottom of Activ.
 
-    Sources are the even diffusion columns, joined on a Metal1 bus below; drains are joined on Metal2
-    below that; the gate is a poly bar above with a Metal1 bus on it.
+    Sources are the even diffusion columns, joined on a Metal1 bus below, and drains are joined on
+    Metal2 below that. The gate is a poly bar above with a Metal1 bus on it.
     """
     if fingers < 2 or fingers % 2:
         raise LayoutError(f"a switch needs an even number of fingers, not {fingers}")
@@ -337,17 +335,14 @@ def switch(canvas, x, y, kind, finger, length, fingers, gate_up=True):
             canvas.box("Metal1", metal)
             via_column = Box(metal.x0, cuts.y0, metal.x1, cuts.y1)
             cut_array(canvas, "Via1", via_column.grown(-rule("V1_c"), 0), rule("V1_a"), rule("V1_b"))
-            result.drain_strips.append(canvas.box("Metal2", Box(metal.x0, drain_bus.y0, metal.x1, metal.y1)))
-    result.source = canvas.box("Metal1", Box(x + rule("Cnt_c") - rule("M1_c1") + 0.0, source_bus.y0, x + width - rule("Cnt_c") + rule("M1_c1"), source_bus.y1))
+            canvas.box("Metal2", Box(metal.x0, drain_bus.y0, metal.x1, metal.y1))
+    result.source = canvas.box("Metal1", Box(x + rule("Cnt_c") - rule("M1_c1"), source_bus.y0, x + width - rule("Cnt_c") + rule("M1_c1"), source_bus.y1))
     result.drain = canvas.box("Metal2", drain_bus)
 
-    # implants
+    # implant; ThickGateOx goes over the switch and its ring together
     if kind == "pmos":
         margin = max(rule("pSD_c"), rule("pSD_i1"))
         canvas.rect("pSD", x - margin, y - margin, x + width + margin, y + finger + margin)
-    tgo = Box(x - rule("TGO_a"), y - rule("TGO_c"), x + width + rule("TGO_a"), y + finger + rule("TGO_c"))
-    result.outline = Box(x, drain_bus.y0, x + width, max(bar_top, result.gate.y1)).union(tgo)
-    result.thick = tgo
     result.active = active
     return result
 
@@ -372,7 +367,7 @@ def diode(canvas, x, y, kind, length, width):
 class GateLayout:
     def __init__(self):
         self.pins = {}
-        self.outline = None
+        self.right = None
 
 
 def gate_cell(canvas, gate, x, rows, length):
@@ -476,6 +471,5 @@ def gate_cell(canvas, gate, x, rows, length):
     pin_x = max(output_nodes)
     canvas.rect("Metal1", min(output_nodes) - half, line.y0, pin_x + half, line.y1)
     layout.pins[gate.output] = Box(pin_x - half, line.y0, pin_x + half, line.y1)
-    layout.outline = Box(x, rows["vss_rail"].y0, right, rows["vdd_rail"].y1)
     layout.right = right
     return layout

@@ -37,10 +37,8 @@ class Router:
         if box is not None:
             self.boxes.setdefault(net, []).append(box)
 
-    def add_trunk(self, net, x, side, far_y=None):
+    def add_trunk(self, net, x, side):
         self.trunks[net] = (x, side)
-        if far_y is not None:
-            self.far[net] = far_y
 
     def xs(self, net):
         found = [x for x, _ in self.pins.get(net, [])]
