@@ -1,7 +1,5 @@
-import os
 import sys
 import tomllib
-from pathlib import Path
 
 MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
 BODY = {"nmos": "iovss", "pmos": "iovdd"}
@@ -83,15 +81,8 @@ def inverter(name, a, y, n_width, p_width, fingers=1):
     return Gate(name, "inv", columns, n_nodes, p_nodes, y, n_width, p_width)
 
 
-def nand(name, inputs, y, n_width, p_width):
-    count = len(inputs)
-    n_nodes = [y] + [None] * (count - 1) + ["iovss"]
-    p_nodes = ["iovdd" if k % 2 == 0 else y for k in range(count + 1)]
-    return Gate(name, f"nand{count}", list(inputs), n_nodes, p_nodes, y, n_width, p_width)
-
-
 def nand2(name, a, b, y, n_width, p_width):
-    return nand(name, [a, b], y, n_width, p_width)
+    return Gate(name, "nand2", [a, b], [y, None, "iovss"], ["iovdd", y, "iovdd"], y, n_width, p_width)
 
 
 def nor(name, inputs, y, n_width, p_width):
@@ -99,13 +90,6 @@ def nor(name, inputs, y, n_width, p_width):
     n_nodes = ["iovss" if k % 2 == 0 else y for k in range(count + 1)]
     p_nodes = ["iovdd"] + [None] * (count - 1) + [y]
     return Gate(name, f"nor{count}", list(inputs), n_nodes, p_nodes, y, n_width, p_width)
-
-
-def write_atomic(path, text):
-    path = Path(path)
-    temporary = path.with_name(path.name + ".partial")
-    temporary.write_text(text)
-    os.replace(temporary, path)
 
 
 def spice_number(value):

@@ -2,7 +2,8 @@ import argparse
 from pathlib import Path
 
 from cells.netlist import (BODY, MODELS, NetlistError, check_keys, fail, inverter, load_sizes, nand2, nor,
-                           number, spice_number, write_atomic)
+                           number, spice_number)
+from tech.kitfiles import KitError, write_atomic
 
 HERE = Path(__file__).resolve().parent
 SIZES = HERE / "ugs_drv4.toml"
@@ -135,10 +136,9 @@ def main():
     parser.add_argument("--out", default=str(HERE / "ugs_drv4.cdl"))
     arguments = parser.parse_args()
     try:
-        text = load(arguments.sizes).cdl()
-    except NetlistError as error:
+        write_atomic(arguments.out, load(arguments.sizes).cdl())
+    except (NetlistError, KitError) as error:
         fail("ugs_drv4", error)
-    write_atomic(arguments.out, text)
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ from pathlib import Path
 import gdstk
 
 from layout.devices import METALS
-from tech.kitfiles import KitError
+from tech.kitfiles import KitError, write_atomic
 from tech.read_io_lef import load as load_padring
 from tech.read_rules import MissingEntry
 from tech.read_rules import load as load_rules
@@ -150,9 +150,7 @@ def write(cell_name, gds, cdl, out, rules, padring, klass="PAD"):
     text = render(cell_name, size, slot["site"], pins, directions, obstructions, klass)
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    partial = out.with_name(out.name + ".partial")
-    partial.write_text(text)
-    partial.replace(out)
+    write_atomic(out, text)
 
 
 def main(argv=None):
