@@ -79,7 +79,12 @@ Cload pad 0 {cload}
 .meas tran dead6_ps param='(on6-off6)*1e12'
 .meas tran dead7_ps param='(on7-off7)*1e12'
 .meas tran dead8_ps param='(on8-off8)*1e12'
-.meas tran min_ps param='min(min(min(dead1_ps,dead2_ps),min(dead3_ps,dead4_ps)),min(min(dead5_ps,dead6_ps),min(dead7_ps,dead8_ps)))'
+
+* least dead time
+* ngspice's min() passes over a failed first argument, so every dead time is also summed at zero
+* weight outside it. A step whose measure fails then fails the figure instead of dropping out.
+.meas tran total_ps param='dead1_ps+dead2_ps+dead3_ps+dead4_ps+dead5_ps+dead6_ps+dead7_ps+dead8_ps'
+.meas tran min_ps param='min(min(min(dead1_ps,dead2_ps),min(dead3_ps,dead4_ps)),min(min(dead5_ps,dead6_ps),min(dead7_ps,dead8_ps)))+0*total_ps'
 .meas tran vt param='threshold'
 
 .end

@@ -97,4 +97,4 @@ Second reading
      - Dead time read between 50 % gate crossings passes while both switches conduct, because a switch still conducts below its 50 % point.
      - medium
      - Conduction is judged by each switch's gate-source voltage against 0.3 V at its level. The interlock sees each gate through an inverter that trips towards the closed side and counts a switch as busy while its driver means to close it.
-     - Row drv4_dead_time on ``benches/deadtime_drv4.sp``. The sense points of switches 0 and 4 still lie on their conducting side, so their margin comes from the next driver's delay, which this row measures. Pending: the dead_time row on ``ugs_out4``.
+     - Row drv4_dead_time on ``benches/deadtime_drv4.sp``. The sense points of switches 0 and 4 still lie on their conducting side, so their margin comes from the next driver's delay, which this row measures. A step whose switch never turns on fails the row's figure, and the run is void (``test_deadtime_switch_never_on`` in ``tests/test_bench_measures.py``). Pending: the dead_time row on ``ugs_out4``.

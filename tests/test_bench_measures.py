@@ -9,19 +9,26 @@ from support import load_config
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 CONFIG = ROOT / "signoff" / "ugstair.toml"
-KNOWN_MISSES = {
-    "test_miss_deadtime_switch_never_on": "min() skips a failed dead time unless last, so a switch never turning on reads min_ps = 1",
-}
+KNOWN_MISSES = {}
 IDEAL = CASES / "drv4_ideal.sp"
 STUCK = CASES / "drv4_stuck.sp"
 PORT_MISSING = CASES / "drv4_port_missing.sp"
 # The ideal gates cross their threshold within 1 ps, so the timing benches need a step that resolves
 # a crossing to a few ps. The decks' 500 ps would put it anywhere inside one step.
 FINE_STEP = "5p"
-VDDIO = 3.3
 LEVEL_HOLD = 20e-9
+EDGE = 100e-12
 SHORTEST_DELAY = 100e-12
 NEVER = "100n"
+# Without gates in the cell, a bench's probe of a gate is a node with nothing on it.
+GATE_PROBE_FLOATS = r"singular matrix:  check node xdut\.(g0|g1|g2|gb3|gb4)\n"
+
+# The decks take the corner from their supplies, as signoff sets them. The step period at ss stays
+# 1.5 times the typical one until ugs_seq4 is measured.
+CORNERS = {
+    "tt": {"vdd": 1.2, "vddio": 3.3, "step_period": 2.5e-9},
+    "ss": {"vdd": 1.08, "vddio": 3.0, "step_period": 3.75e-9},
+}
 
 
 def limit(figure, bound, corner=None):
@@ -95,6 +102,14 @@ def dead_times_with(transition, dead, elsewhere=300e-12):
     return [dead if position == transition else elsewhere for position in range(1, 9)]
 
 
+def supplies(corner):
+    return {"vdd": number(CORNERS[corner]["vdd"]), "vddio": number(CORNERS[corner]["vddio"])}
+
+
+def said(run):
+    return run.stdout + run.stderr
+
+
 # level
 
 def test_level_ideal_reads_no_error(tmp_path):
@@ -103,12 +118,11 @@ def test_level_ideal_reads_no_error(tmp_path):
     assert 0 <= figures["max_error"] < 1e-4
 
 
-@pytest.mark.parametrize("margin, passes", [(-0.001, True), (0.001, False)])
-def test_level_just_past_the_limit(tmp_path, margin, passes):
+@pytest.mark.parametrize("margin", [-0.001, 0.001])
+def test_level_just_past_the_limit(tmp_path, margin):
     bound = limit("level.max_error", "max")
     figures, _ = run_bench("level", IDEAL, tmp_path, **offset_at(5, bound + margin))
     assert figures["max_error"] == pytest.approx(bound + margin, abs=1e-4)
-    assert (figures["max_error"] < bound) == passes
 
 
 @pytest.mark.parametrize("interval", range(1, 10))
@@ -130,9 +144,19 @@ def test_level_pad_that_never_moves(tmp_path):
     assert figures["max_error"] == pytest.approx(4, abs=1e-3)
 
 
+def test_level_at_the_slow_corner(tmp_path):
+    figures, run = run_bench("level", IDEAL, tmp_path, **supplies("ss"))
+    assert run.returncode == 0, run.stderr
+    levels = [0, 1, 2, 3, 4, 3, 2, 1, 0]
+    for interval, level in enumerate(levels, start=1):
+        assert figures[f"pad{interval}"] == pytest.approx(level * CORNERS["ss"]["vddio"] / 4, abs=1e-3)
+    assert 0 <= figures["max_error"] < 1e-4
+
+
 def test_level_stalled_transient_fails_the_run(tmp_path):
     figures, run = run_bench("level", IDEAL, tmp_path, stall_at="100n")
     assert run.returncode != 0
+    assert re.search(r'Timestep too small; time = 1e-07.*trouble with node "xdut\.stall"', said(run))
     assert "max_error" not in figures
 
 
@@ -151,22 +175,31 @@ def test_interlock_overlap_of_200ps(tmp_path):
     assert figures["order_ns"] == pytest.approx(-0.2, abs=0.01)
 
 
-@pytest.mark.parametrize("gap, passes", [(10e-12, True), (-10e-12, False)])
-def test_interlock_just_past_the_limits(tmp_path, gap, passes):
+@pytest.mark.parametrize("gap", [10e-12, -10e-12])
+def test_interlock_just_past_the_limits(tmp_path, gap):
+    # both rows are bounded at zero
+    assert limit("interlock.overlap_ps", "max") == 0
+    assert limit("interlock.order_ns", "min") == 0
+
     release = number(300e-12 + gap)
     figures, _ = run_bench("interlock", IDEAL, tmp_path, max_step=FINE_STEP, off_delay1="300p", release=release)
-    overlap_bound = limit("interlock.overlap_ps", "max")
-    order_bound = limit("interlock.order_ns", "min")
-    assert (figures["overlap_ps"] <= overlap_bound) == passes
-    assert (figures["order_ns"] >= order_bound) == passes
-    assert abs(figures["order_ns"]) == pytest.approx(0.01, abs=0.005)
+    assert figures["overlap_ps"] == pytest.approx(max(0.0, -gap * 1e12), abs=2)
+    assert figures["order_ns"] == pytest.approx(gap * 1e9, abs=0.002)
+
+
+def test_interlock_at_the_slow_corner(tmp_path):
+    figures, run = run_bench("interlock", IDEAL, tmp_path, max_step=FINE_STEP, off_delay1="100p", release="300p",
+                             **supplies("ss"))
+    assert run.returncode == 0, run.stderr
+    assert figures["s1_fall"] == pytest.approx(15e-9 + EDGE / 2, abs=1e-12)
+    assert figures["overlap_ps"] == 0
+    assert figures["order_ns"] == pytest.approx(0.2, abs=0.01)
 
 
 def test_interlock_switch3_never_on(tmp_path):
     figures, run = run_bench("interlock", IDEAL, tmp_path, max_step=FINE_STEP, release=NEVER)
-    assert figures.get("order_ns") is None
     assert "switch3_on" not in figures
-    assert "failed" in run.stdout + run.stderr
+    assert figures["order_ns"] is None
 
 
 def test_interlock_switch1_never_off(tmp_path):
@@ -178,6 +211,7 @@ def test_interlock_switch1_never_off(tmp_path):
 def test_interlock_without_gates(tmp_path):
     figures, run = run_bench("interlock", STUCK, tmp_path)
     assert run.returncode != 0
+    assert re.search(GATE_PROBE_FLOATS, said(run))
     assert figures.get("overlap_ps") is None and figures.get("order_ns") is None
 
 
@@ -208,13 +242,12 @@ def test_deadtime_least_transition_is_picked(tmp_path, transition):
     assert figures["min_ps"] == pytest.approx(40, abs=10)
 
 
-@pytest.mark.parametrize("margin, passes", [(-5, False), (5, True)])
-def test_deadtime_just_past_the_limit(tmp_path, margin, passes):
+@pytest.mark.parametrize("margin", [-5, 5])
+def test_deadtime_just_past_the_limit(tmp_path, margin):
     bound = limit("deadtime_drv4.min_ps", "min")
     delays = gate_delays(dead_times_with(4, (bound + margin) * 1e-12))
     figures, _ = run_bench("deadtime_drv4", IDEAL, tmp_path, max_step=FINE_STEP, **delays)
     assert figures["min_ps"] == pytest.approx(bound + margin, abs=3)
-    assert (figures["min_ps"] >= bound) == passes
 
 
 def test_deadtime_overlap_reads_negative(tmp_path):
@@ -223,23 +256,32 @@ def test_deadtime_overlap_reads_negative(tmp_path):
     assert figures["min_ps"] == pytest.approx(-100, abs=10)
 
 
-def test_deadtime_switch1_never_on(tmp_path):
-    figures, run = run_bench("deadtime_drv4", IDEAL, tmp_path, max_step=FINE_STEP, on_delay1=NEVER)
-    assert "on1" not in figures
-    assert figures.get("min_ps") is None
-    assert "failed" in run.stdout + run.stderr
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_deadtime_steps_at_the_step_period(tmp_path, corner):
+    delays = gate_delays([300e-12] * 8)
+    figures, run = run_bench("deadtime_drv4", IDEAL, tmp_path, max_step=FINE_STEP, **delays, **supplies(corner))
+    assert run.returncode == 0, run.stderr
+    period = CORNERS[corner]["step_period"]
+    steps = [(0, 1), (1, 2), (2, 3), (3, 4), (4, 3), (3, 2), (2, 1), (1, 0)]
+    for transition, (before, after) in enumerate(steps, start=1):
+        select_edge = transition * period + EDGE / 2
+        assert figures[f"off{transition}"] == pytest.approx(select_edge + float(delays[f"off_delay{before}"]), abs=3e-12)
+        assert figures[f"on{transition}"] == pytest.approx(select_edge + float(delays[f"on_delay{after}"]), abs=3e-12)
+    assert figures["min_ps"] == pytest.approx(300, abs=10)
 
 
-@pytest.mark.parametrize("switch", [2, 3, 4])
-def test_miss_deadtime_switch_never_on(tmp_path, switch):
+@pytest.mark.parametrize("switch", [1, 2, 3, 4])
+def test_deadtime_switch_never_on(tmp_path, switch):
     figures, _ = run_bench("deadtime_drv4", IDEAL, tmp_path, max_step=FINE_STEP, **{f"on_delay{switch}": NEVER})
     assert figures[f"dead{switch}_ps"] is None
-    assert figures["min_ps"] == 1.0
+    assert figures["total_ps"] is None
+    assert figures["min_ps"] is None
 
 
 def test_deadtime_without_gates(tmp_path):
     figures, run = run_bench("deadtime_drv4", STUCK, tmp_path)
     assert run.returncode != 0
+    assert re.search(GATE_PROBE_FLOATS, said(run))
     assert figures.get("min_ps") is None
 
 
@@ -248,18 +290,25 @@ def test_deadtime_without_gates(tmp_path):
 def test_drive_hand_calculation(tmp_path):
     figures, run = run_bench("drive_drv4", IDEAL, tmp_path, ron=330)
     assert run.returncode == 0, run.stderr
-    assert figures["sink_ma"] == pytest.approx(VDDIO / 330 * 1e3, rel=0.01)
-    assert figures["source_ma"] == pytest.approx(VDDIO / 330 * 1e3, rel=0.01)
+    assert figures["sink_ma"] == pytest.approx(CORNERS["tt"]["vddio"] / 330 * 1e3, rel=0.01)
+    assert figures["source_ma"] == pytest.approx(CORNERS["tt"]["vddio"] / 330 * 1e3, rel=0.01)
+
+
+def test_drive_at_the_slow_corner(tmp_path):
+    figures, run = run_bench("drive_drv4", IDEAL, tmp_path, ron=330, **supplies("ss"))
+    assert run.returncode == 0, run.stderr
+    assert figures["sink_ma"] == pytest.approx(CORNERS["ss"]["vddio"] / 330 * 1e3, rel=0.01)
+    assert figures["source_ma"] == pytest.approx(CORNERS["ss"]["vddio"] / 330 * 1e3, rel=0.01)
 
 
 @pytest.mark.parametrize("figure", ["sink_ma", "source_ma"])
 @pytest.mark.parametrize("corner", ["tt", "ss"])
-@pytest.mark.parametrize("share, passes", [(0.99, False), (1.01, True)])
-def test_drive_just_past_the_limit(tmp_path, figure, corner, share, passes):
+@pytest.mark.parametrize("share", [0.99, 1.01])
+def test_drive_just_past_the_limit(tmp_path, figure, corner, share):
     bound = limit(f"drive_drv4.{figure}", "min", corner)
-    figures, _ = run_bench("drive_drv4", IDEAL, tmp_path, ron=number(VDDIO / (bound * share * 1e-3)))
+    vddio = CORNERS[corner]["vddio"]
+    figures, _ = run_bench("drive_drv4", IDEAL, tmp_path, ron=number(vddio / (bound * share * 1e-3)), **supplies(corner))
     assert figures[figure] == pytest.approx(bound * share, rel=0.002)
-    assert (figures[figure] >= bound) == passes
 
 
 def test_drive_open_switches(tmp_path):
@@ -274,6 +323,7 @@ def test_drive_open_switches(tmp_path):
 def test_port_missing_fails_the_run(tmp_path, bench):
     figures, run = run_bench(bench, PORT_MISSING, tmp_path)
     assert run.returncode != 0
+    assert 'Too many parameters for subcircuit type "ugs_drv4"' in said(run)
     assert not figures
 
 

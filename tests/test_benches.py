@@ -53,9 +53,12 @@ def resolve(word, known):
     return resolve(known[inner.lower()], known) if inner.lower() in known else spice_number(inner)
 
 
+def configured_decks():
+    return {entry["name"]: entry["deck"] for entry in load_config(CONFIG).get("bench", []) if "deck" in entry}
+
+
 def decks():
-    configured = {entry["name"]: entry["deck"] for entry in load_config(CONFIG).get("bench", []) if "deck" in entry}
-    return OWN_DECKS | configured
+    return OWN_DECKS | configured_decks()
 
 
 def bound_figures():
@@ -67,8 +70,8 @@ def bound_figures():
             yield bench, name
 
 
-def test_config_reads():
-    assert decks().keys() >= OWN_DECKS.keys()
+def test_config_runs_every_own_deck():
+    assert configured_decks() == OWN_DECKS
     assert ("level", "max_error") in set(bound_figures())
 
 
