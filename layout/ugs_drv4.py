@@ -102,8 +102,8 @@ class Router:
             for net in order:
                 if net in self.track_of or pending.get(net, set()) - set(self.track_of):
                     continue
-                start = min(self.xs(net)) - self.half
-                if end is None or end + space <= start:
+                start = self.canvas.snap(min(self.xs(net)) - self.half)
+                if end is None or self.canvas.snap(end + space) <= start:
                     placed.append(net)
                     end = max(self.xs(net)) + self.half
             if not placed:

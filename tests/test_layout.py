@@ -5,7 +5,7 @@ import gdstk
 import numpy as np
 import pytest
 
-from layout.devices import Box, Canvas, LayoutError, cut_array, cut_positions
+from layout.devices import Box, Canvas, LayoutError, contacts, cut_array, cut_positions, via
 from layout.ugs_drv4 import Router
 from support import expect_failure as support_failure, run_module, sizes_with
 from tech import read_io_lef, read_rules
@@ -196,6 +196,68 @@ def test_cut_positions_at_exact_room_for_vias(tech):
     assert len(cut_positions(0.0, 0.599, size, space)) == 1
 
 
+# large cut arrays
+
+ARRAY_RULES = {
+    "Cont": ("Cnt_a", "Cnt_b", "Cnt_b1", "Cnt_b1_nr"),
+    "Via1": ("V1_a", "V1_b", "V1_b1", "V1_b1_nr"),
+    "Via2": ("Vn_a", "Vn_b", "Vn_b1", "Vn_b1_nr"),
+    "Via3": ("Vn_a", "Vn_b", "Vn_b1", "Vn_b1_nr"),
+    "Via4": ("Vn_a", "Vn_b", "Vn_b1", "Vn_b1_nr"),
+}
+ENCLOSURE = {"Cont": (), "Via1": ("V1_c1", "Vn_c1"), "Via2": ("Vn_c1",), "Via3": ("Vn_c1",), "Via4": ("Vn_c1",)}
+
+
+def array_rules(tech, layer):
+    size, space, space_array, count = (tech.rule(name) for name in ARRAY_RULES[layer])
+    return size, space, space_array, int(count)
+
+
+def room(size, space, cuts):
+    return cuts * size + (cuts - 1) * space
+
+
+def drawn_grid(canvas, layer):
+    """The distinct x and y of the drawn cuts, in nm."""
+    cuts = [box for name, box in canvas.drawn if name == layer]
+    return sorted({nm(box.x0) for box in cuts}), sorted({nm(box.y0) for box in cuts})
+
+
+def pitches(positions):
+    return {b - a for a, b in zip(positions, positions[1:])}
+
+
+@pytest.mark.parametrize("layer", ["Cont", "Via1", "Via2"])
+@pytest.mark.parametrize("columns, rows, wide", [
+    (-1, -1, False), (0, 0, False), (1, 1, True), (1, 0, False), (0, 1, False),
+], ids=["one under", "at the count", "one over", "one over in x", "one over in y"])
+def test_cut_array_spacing_at_the_count(canvas, tech, layer, columns, rows, wide):
+    size, space, space_array, count = array_rules(tech, layer)
+    box = Box(0.0, 0.0, room(size, space, count + columns), room(size, space, count + rows))
+    cut_array(canvas, layer, box, size, space, space_array, count)
+    xs, ys = drawn_grid(canvas, layer)
+    pitch = nm(size + (space_array if wide else space))
+    assert pitches(xs) == {pitch} and pitches(ys) == {pitch}
+    if not wide:
+        assert (len(xs), len(ys)) == (count + columns, count + rows)
+
+
+@pytest.mark.parametrize("layer", sorted(ARRAY_RULES))
+@pytest.mark.parametrize("over", [0, 1], ids=["at the count", "one over"])
+def test_contacts_and_vias_take_their_array_rule(canvas, tech, layer, over):
+    size, space, space_array, count = array_rules(tech, layer)
+    enclosure = max((tech.rule(name) for name in ENCLOSURE[layer]), default=0.0)
+    side = room(size, space, count + over) + 2 * enclosure
+    box = Box(0.0, 0.0, side, side)
+    if layer == "Cont":
+        contacts(canvas, box)
+    else:
+        via(canvas, box, layer)
+    xs, ys = drawn_grid(canvas, layer)
+    pitch = nm(size + (space_array if over else space))
+    assert pitches(xs) == {pitch} and pitches(ys) == {pitch}
+
+
 # channel router
 
 def router_with(canvas, pins, trunks=()):
@@ -288,6 +350,17 @@ def test_assign_puts_the_lower_net_lower(canvas, lower, upper):
     assert height == pytest.approx(router.count * router.pitch)
 
 
+@pytest.mark.parametrize("gap, shared", [(-1, False), (0, True), (1, True)],
+                         ids=["just under the spacing", "at the spacing", "just over the spacing"])
+def test_assign_shares_a_track_from_the_spacing(canvas, gap, shared):
+    router = Router(canvas)
+    x = round(12.0 + 2 * router.half + canvas.rule("M1_b") + gap * canvas.grid, 3)
+    router = router_with(canvas, [("a", 10.0, "below"), ("a", 12.0, "below"), ("b", x, "below"), ("b", x + 2.0, "below")])
+    router.assign()
+    assert (router.track_of["a"] == router.track_of["b"]) == shared
+    assert router.count == (1 if shared else 2)
+
+
 def test_assign_shares_a_track_without_overlap(canvas):
     router = router_with(canvas, [("a", 10.0, "below"), ("a", 12.0, "below"), ("b", 14.0, "below"), ("b", 16.0, "below")])
     router.assign()
@@ -346,6 +419,22 @@ def test_garbled_padring_fails(tmp_path, out_dir):
 def test_odd_finger_count_fails(tmp_path, out_dir):
     sizes = sizes_with(tmp_path, "switch.0", "w = 20.0\n", "w = 30.0\n")
     expect_failure(out_dir, "--sizes", str(sizes), words=["switch 0", "no even number", "10.0 um fingers"])
+
+
+def test_width_of_part_of_a_finger_fails(tmp_path, out_dir):
+    sizes = sizes_with(tmp_path, "switch.0", "w = 20.0\n", "w = 25.0\n")
+    expect_failure(out_dir, "--sizes", str(sizes), words=["switch 0", "w = 25.0", "no even number", "10.0 um fingers"])
+
+
+def test_widest_driver_row_that_fits(tmp_path, out_dir):
+    sizes = sizes_with(tmp_path, "gate.taper3", "fingers = 8\n", "fingers = 9\n")
+    result = run_module("layout.ugs_drv4", "--sizes", str(sizes), "--out", str(out_dir / "ugs_drv4.gds"))
+    assert result.returncode == 0, result.stderr
+
+
+def test_driver_row_overflow_fails(tmp_path, out_dir):
+    sizes = sizes_with(tmp_path, "gate.taper3", "fingers = 8\n", "fingers = 10\n")
+    expect_failure(out_dir, "--sizes", str(sizes), words=["a driver row needs 69.94 um", "more than the 67.51 um free"])
 
 
 def test_unknown_size_parameter_fails(tmp_path, out_dir):

@@ -105,11 +105,49 @@ def test_pininfo_without_a_port_fails(built, tmp_path, out_dir):
     expect_failure(out_dir, "--gds", str(built), "--cdl", str(cdl), words=["no *.PININFO direction for t2"])
 
 
-def test_unlabelled_pin_shape_fails(built, tmp_path, out_dir):
-    tech = read_rules.load(ROOT / "tech" / "rules.toml")
-    layer, datatype = tech.layer("Metal2.pin")
+def changed_gds(built, tmp_path, change):
     library = gdstk.read_gds(str(built))
-    library.top_level()[0].add(gdstk.rectangle((60.0, 170.0), (61.0, 171.0), layer=layer, datatype=datatype))
-    gds = tmp_path / "unlabelled.gds"
+    change(library.top_level()[0], read_rules.load(ROOT / "tech" / "rules.toml"))
+    gds = tmp_path / "changed.gds"
     library.write_gds(str(gds))
+    return gds
+
+
+def test_unlabelled_pin_shape_fails(built, tmp_path, out_dir):
+    def change(cell, tech):
+        layer, datatype = tech.layer("Metal2.pin")
+        cell.add(gdstk.rectangle((60.0, 170.0), (61.0, 171.0), layer=layer, datatype=datatype))
+
+    gds = changed_gds(built, tmp_path, change)
     expect_failure(out_dir, "--gds", str(gds), words=["pin shape on Metal2 at (60.000, 170.000)", "labels none"])
+
+
+def test_pin_label_of_no_port_fails(built, tmp_path, out_dir):
+    def change(cell, tech):
+        layer, datatype = tech.layer("Metal2.pin")
+        text_layer, texttype = tech.layer("Metal2.text")
+        cell.add(gdstk.rectangle((60.0, 170.0), (61.0, 171.0), layer=layer, datatype=datatype))
+        cell.add(gdstk.Label("c2p", (60.5, 170.5), layer=text_layer, texttype=texttype))
+
+    gds = changed_gds(built, tmp_path, change)
+    expect_failure(out_dir, "--gds", str(gds), words=["pin label c2p on Metal2 is no port of ugs_drv4"])
+
+
+def test_port_without_pin_shape_fails(built, tmp_path, out_dir):
+    text = CDL.read_text()
+    text = text.replace(" vss\n", " vss c2p\n", 1).replace(" vss:B\n", " vss:B c2p:I\n", 1)
+    cdl = tmp_path / "ugs_drv4.cdl"
+    cdl.write_text(text)
+    expect_failure(out_dir, "--gds", str(built), "--cdl", str(cdl), words=["port c2p of ugs_drv4 has no pin shape"])
+
+
+@pytest.mark.parametrize("width, height", [(80.005, 180.0), (80.0, 180.005), (80.0, 179.995)],
+                         ids=["part of a site wide", "taller than the slot", "shorter than the slot"])
+def test_boundary_off_the_site_grid_fails(built, tmp_path, out_dir, width, height):
+    def change(cell, tech):
+        boundary = tech.layer("prBoundary.boundary")
+        cell.remove(*[polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == boundary])
+        cell.add(gdstk.rectangle((0.0, 0.0), (width, height), layer=boundary[0], datatype=boundary[1]))
+
+    gds = changed_gds(built, tmp_path, change)
+    expect_failure(out_dir, "--gds", str(gds), words=[f"ugs_drv4 is {width} by {height}", "not whole sg13g2_ioSite sites"])

@@ -11,6 +11,8 @@ KIT = read_io_lef.DEFAULT_KIT
 CELL = read_io_lef.DEFAULT_CELL
 PDK_ROOT = Path(read_io_lef.default_pdk_root())
 TABLE = ROOT / "tech" / "padring.toml"
+# the kit's LEF gives every coordinate to 1 nm
+LEF_STEP = 0.001
 
 
 @pytest.fixture
@@ -118,9 +120,12 @@ def test_undefined_site_fails(kit_copy, out_dir):
     expect_failure(out_dir, "--pdk-root", str(kit_copy), words=["SITE sg13g2_otherSite", "not defined"])
 
 
-def test_partial_power_band_fails(kit_copy, out_dir):
-    edit_macro(kit_copy, "RECT 0.000 7.000 80.000 32.500 ;", "RECT 0.000 7.000 79.000 32.500 ;")
-    expect_failure(out_dir, "--pdk-root", str(kit_copy), words=["iovss", "does not span"])
+@pytest.mark.parametrize("left, right", [(1, 0), (-1, 0), (0, 1), (0, -1)],
+                         ids=["left edge in", "left edge out", "right edge out", "right edge in"])
+def test_power_band_just_off_an_edge_fails(kit_copy, out_dir, left, right):
+    x0, x1 = 0.0 + left * LEF_STEP, 80.0 + right * LEF_STEP
+    edit_macro(kit_copy, "RECT 0.000 7.000 80.000 32.500 ;", f"RECT {x0:.3f} 7.000 {x1:.3f} 32.500 ;")
+    expect_failure(out_dir, "--pdk-root", str(kit_copy), words=["iovss", "Metal3", "does not span"])
 
 
 def test_unterminated_macro_fails(kit_copy, out_dir):

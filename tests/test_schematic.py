@@ -72,7 +72,10 @@ def test_missing_sizes_file_fails(tmp_path, out_dir):
     ("switch.0", "[switch.0]\n", "[switch.0]\nwide = 3\n", ["switch.0", "unknown parameter wide"]),
     ("switch.2", "w = 48.0\n", "", ["switch.2", "missing parameter w"]),
     ("switch.1", "w = 24.0", "w = -24.0", ["switch.1", "w must be a positive number", "-24.0"]),
+    ("switch.1", "w = 24.0", "w = 0.0", ["switch.1", "w must be a positive number", "0.0"]),
     ("switch.3", 'type = "pmos"', 'type = "nfet"', ["switch.3", "type must be nmos or pmos", "nfet"]),
-], ids=["garbled", "unknown parameter", "missing parameter", "negative width", "unknown type"])
+    ("switch.4", "[switch.4]\n", "[switch.5]\nw = 8.0\n\n[switch.4]\n", ["sizes: unknown switch 5"]),
+], ids=["garbled", "unknown parameter", "missing parameter", "negative width", "zero width", "unknown type",
+        "unknown switch"])
 def test_bad_sizes_fail(tmp_path, out_dir, section, old, new, words):
     expect_failure(out_dir, sizes_with(tmp_path, section, old, new), words)

@@ -54,3 +54,14 @@ def test_missing_own_layout_fails(tmp_path, out_dir):
 
 def test_unknown_cell_fails(built, out_dir):
     expect_failure(out_dir, "ugs_nocell", "--gds", str(built), "--kit-gds", KIT_GDS, words=["ugs_nocell"])
+
+
+def test_cell_name_in_both_layouts_fails(built, tmp_path, out_dir):
+    library = gdstk.read_gds(str(built))
+    clash = gdstk.Cell("sg13g2_Filler200")
+    clash.add(gdstk.rectangle((0.0, 0.0), (1.0, 1.0)))
+    library.add(clash)
+    gds = tmp_path / "clash.gds"
+    library.write_gds(str(gds))
+    expect_failure(out_dir, "ugs_drv4", "--gds", str(gds), "--kit-gds", KIT_GDS,
+                   words=["cell names in both layouts: sg13g2_Filler200"])
