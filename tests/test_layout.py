@@ -353,8 +353,8 @@ def test_assign_puts_the_lower_net_lower(canvas, lower, upper):
 @pytest.mark.parametrize("gap, shared", [(-1, False), (0, True), (1, True)],
                          ids=["just under the spacing", "at the spacing", "just over the spacing"])
 def test_assign_shares_a_track_from_the_spacing(canvas, gap, shared):
-    router = Router(canvas)
-    x = round(12.0 + 2 * router.half + canvas.rule("M1_b") + gap * canvas.grid, 3)
+    half = Router(canvas).half
+    x = round(12.0 + 2 * half + canvas.rule("M1_b") + gap * canvas.grid, 3)
     router = router_with(canvas, [("a", 10.0, "below"), ("a", 12.0, "below"), ("b", x, "below"), ("b", x + 2.0, "below")])
     router.assign()
     assert (router.track_of["a"] == router.track_of["b"]) == shared
