@@ -23,12 +23,9 @@ NEVER = "100n"
 # Without gates in the cell, a bench's probe of a gate is a node with nothing on it.
 GATE_PROBE_FLOATS = r"singular matrix:  check node xdut\.(g0|g1|g2|gb3|gb4)\n"
 
-# The decks take the corner from their supplies, as signoff sets them. The step period at ss stays
-# 1.5 times the typical one until ugs_seq4 is measured.
-CORNERS = {
-    "tt": {"vdd": 1.2, "vddio": 3.3, "step_period": 2.5e-9},
-    "ss": {"vdd": 1.08, "vddio": 3.0, "step_period": 3.75e-9},
-}
+# The decks tell the corner by its VDDIO. The step period at ss stays 1.5 times the typical one
+# until ugs_seq4 is measured.
+STEP_PERIOD = {"tt": 2.5e-9, "ss": 3.75e-9}
 
 
 def limit(figure, bound, corner=None):
@@ -103,7 +100,10 @@ def dead_times_with(transition, dead, elsewhere=300e-12):
 
 
 def supplies(corner):
-    return {"vdd": number(CORNERS[corner]["vdd"]), "vddio": number(CORNERS[corner]["vddio"])}
+    """The supplies that signoff sets at a corner of the specification."""
+    entry = [row for row in load_config(CONFIG)["corner"] if row["name"] == corner]
+    assert len(entry) == 1, f"{len(entry)} corners named {corner}"
+    return {"vdd": entry[0]["vdd"], "vddio": entry[0]["params"]["vddio"]}
 
 
 def said(run):
@@ -149,7 +149,7 @@ def test_level_at_the_slow_corner(tmp_path):
     assert run.returncode == 0, run.stderr
     levels = [0, 1, 2, 3, 4, 3, 2, 1, 0]
     for interval, level in enumerate(levels, start=1):
-        assert figures[f"pad{interval}"] == pytest.approx(level * CORNERS["ss"]["vddio"] / 4, abs=1e-3)
+        assert figures[f"pad{interval}"] == pytest.approx(level * supplies("ss")["vddio"] / 4, abs=1e-3)
     assert 0 <= figures["max_error"] < 1e-4
 
 
@@ -261,7 +261,7 @@ def test_deadtime_steps_at_the_step_period(tmp_path, corner):
     delays = gate_delays([300e-12] * 8)
     figures, run = run_bench("deadtime_drv4", IDEAL, tmp_path, max_step=FINE_STEP, **delays, **supplies(corner))
     assert run.returncode == 0, run.stderr
-    period = CORNERS[corner]["step_period"]
+    period = STEP_PERIOD[corner]
     steps = [(0, 1), (1, 2), (2, 3), (3, 4), (4, 3), (3, 2), (2, 1), (1, 0)]
     for transition, (before, after) in enumerate(steps, start=1):
         select_edge = transition * period + EDGE / 2
@@ -290,15 +290,15 @@ def test_deadtime_without_gates(tmp_path):
 def test_drive_hand_calculation(tmp_path):
     figures, run = run_bench("drive_drv4", IDEAL, tmp_path, ron=330)
     assert run.returncode == 0, run.stderr
-    assert figures["sink_ma"] == pytest.approx(CORNERS["tt"]["vddio"] / 330 * 1e3, rel=0.01)
-    assert figures["source_ma"] == pytest.approx(CORNERS["tt"]["vddio"] / 330 * 1e3, rel=0.01)
+    assert figures["sink_ma"] == pytest.approx(supplies("tt")["vddio"] / 330 * 1e3, rel=0.01)
+    assert figures["source_ma"] == pytest.approx(supplies("tt")["vddio"] / 330 * 1e3, rel=0.01)
 
 
 def test_drive_at_the_slow_corner(tmp_path):
     figures, run = run_bench("drive_drv4", IDEAL, tmp_path, ron=330, **supplies("ss"))
     assert run.returncode == 0, run.stderr
-    assert figures["sink_ma"] == pytest.approx(CORNERS["ss"]["vddio"] / 330 * 1e3, rel=0.01)
-    assert figures["source_ma"] == pytest.approx(CORNERS["ss"]["vddio"] / 330 * 1e3, rel=0.01)
+    assert figures["sink_ma"] == pytest.approx(supplies("ss")["vddio"] / 330 * 1e3, rel=0.01)
+    assert figures["source_ma"] == pytest.approx(supplies("ss")["vddio"] / 330 * 1e3, rel=0.01)
 
 
 @pytest.mark.parametrize("figure", ["sink_ma", "source_ma"])
@@ -306,7 +306,7 @@ def test_drive_at_the_slow_corner(tmp_path):
 @pytest.mark.parametrize("share", [0.99, 1.01])
 def test_drive_just_past_the_limit(tmp_path, figure, corner, share):
     bound = limit(f"drive_drv4.{figure}", "min", corner)
-    vddio = CORNERS[corner]["vddio"]
+    vddio = supplies(corner)["vddio"]
     figures, _ = run_bench("drive_drv4", IDEAL, tmp_path, ron=number(vddio / (bound * share * 1e-3)), **supplies(corner))
     assert figures[figure] == pytest.approx(bound * share, rel=0.002)
 
