@@ -8,7 +8,7 @@ CDL = $(CELLS:%=build/cells/%.cdl)
 TABLES = build/tech/rules.toml build/tech/padring.toml
 LAYOUT_SOURCES = layout/devices.py layout/padslot.py tech/rules.toml tech/padring.toml
 
-.PHONY: all gds lef schematic tables segments extract signoff test pytest views tech clean
+.PHONY: all gds lef schematic tables segments extract signoff test pytest views tech studies clean
 
 all: signoff
 
@@ -61,6 +61,13 @@ test: gds lef schematic tables
 views: lef schematic
 	cp $(LEF) lef/
 	cp $(CDL) cells/
+
+# rewrite the studies' committed results, then print E_cycle of the drawn sizes
+studies:
+	$(PYTHON) -m studies.switch_quality
+	$(PYTHON) -m benches.ideal.run
+	$(PYTHON) -m studies.tank_size
+	$(PYTHON) -m model.energy
 
 # read the kit again into the committed tables
 tech:

@@ -1,0 +1,96 @@
+import math
+import re
+import subprocess
+from pathlib import Path
+
+from tech.kitfiles import KitError, default_pdk_root, kit_file
+
+KIT = "ihp-sg13g2"
+MODELS = "libs.tech/ngspice/models"
+OSDI = "libs.tech/ngspice/osdi/psp103.osdi"
+CORNERS = {
+    "tt": {"mos": "mos_tt", "cap": "cap_typ", "temp": 25, "vddio": 3.3},
+    "ss": {"mos": "mos_ss", "cap": "cap_wcs", "temp": 125, "vddio": 3.0},
+}
+# every figure a deck reports is one line "name = value" from a .control echo or print
+FIGURE = re.compile(r"^(\w+)\s+=\s+(\S+)\s*$")
+RUN_SECONDS = 600
+
+
+class SpiceError(Exception):
+    pass
+
+
+def corner(name):
+    if name not in CORNERS:
+        raise SpiceError(f"unknown corner {name!r}, expected one of {', '.join(CORNERS)}")
+    return CORNERS[name]
+
+
+def model_lines(name, pdk_root=None):
+    """The .lib and .temp lines of one corner, with the kit's files checked."""
+    settings = corner(name)
+    root = pdk_root or default_pdk_root()
+    try:
+        mos = kit_file(root, KIT, f"{MODELS}/cornerMOShv.lib")
+        cap = kit_file(root, KIT, f"{MODELS}/cornerCAP.lib")
+    except KitError as error:
+        raise SpiceError(str(error)) from None
+    return [f".lib {mos} {settings['mos']}", f".lib {cap} {settings['cap']}", f".temp {settings['temp']}"]
+
+
+def spiceinit(pdk_root=None):
+    root = pdk_root or default_pdk_root()
+    try:
+        osdi = kit_file(root, KIT, OSDI)
+    except KitError as error:
+        raise SpiceError(str(error)) from None
+    return f"set num_threads=1\nosdi '{osdi}'\n"
+
+
+def run(deck, folder, name="deck", pdk_root=None):
+    """Run one deck in batch mode in its own folder and return its figures by name.
+
+    A non-zero exit, a figure that is not a finite number, or a repeated name fails."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit(pdk_root))
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                                timeout=RUN_SECONDS)
+    except FileNotFoundError:
+        raise SpiceError("ngspice not found") from None
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"{name}: ngspice did not finish") from None
+    (folder / f"{name}.out").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SpiceError(f"{name}: ngspice exited {result.returncode}, see {folder / (name + '.out')}")
+    return figures(result.stdout, name)
+
+
+def figures(text, name="deck"):
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        key, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            raise SpiceError(f"{name}: {key} reads {value!r}") from None
+        if not math.isfinite(number):
+            raise SpiceError(f"{name}: {key} reads {value!r}")
+        if key in found:
+            raise SpiceError(f"{name}: {key} printed twice")
+        found[key] = number
+    return found
+
+
+def need(found, keys, name="deck"):
+    missing = [key for key in keys if key not in found]
+    if missing:
+        raise SpiceError(f"{name}: no figure {', '.join(missing)}")
+    return [found[key] for key in keys]
