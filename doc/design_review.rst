@@ -24,7 +24,7 @@ First review
      - Widths set from the resistance at Vds near 0 miss settling at ss, where a falling step starts in saturation.
      - high
      - Switch widths are set from transient steps at ss with the dead time in place.
-     - Pending: the switch-width sweep and the staircase settling row on ``ugs_out4``. The sizes of ``cells/ugs_drv4.toml`` are starting values.
+     - The switch quality study (``doc/studies/switch_quality.rst``) measures each switch type's effective resistance on transient steps into a level in both directions at tt and ss, beside its small-signal resistance, and ``tests/test_switch_quality.py`` rebuilds its tables. Pending: the switch-width sweep and the staircase settling row on ``ugs_out4``. The sizes of ``cells/ugs_drv4.toml`` are starting values.
    * - R3
      - A swap of two selects leaves LVS and settled logic clean, so a fault on ``ugs_drv4`` alone is never caught.
      - high
@@ -39,12 +39,12 @@ First review
      - The gate-energy term of the scanned equation is one factor N short.
      - medium
      - E_gate = (C_0 + C_N + 2 sum C_1..N-1) V^2 from the drawn widths and taper.
-     - Pending: the energy model and its hand-worked test.
+     - The energy model (``python3 -m model.energy``) prints the gate term for the drawn sizes. ``test_switch_gate_term_of_the_committed_sizes_by_hand``, ``test_driver_of_switch_zero_by_hand`` and ``test_gate_term_counts_the_middle_switches_twice`` in ``tests/test_model.py`` compare it with sums worked from the widths of ``cells/ugs_drv4.toml``. Pending: the energy bench of ``ugs_drv4``, which prints the model's figure beside its own.
    * - R6
      - With finite tanks the levels are not i VDDIO/N, so settling against that value fails even with ideal switches.
      - medium
      - Settling is measured against the tank's own voltage, and ``start`` uses the after-fall levels.
-     - Pending: the energy model, the staircase bench and the convergence bench.
+     - ``test_hand_point_four_levels_ratio_three`` and ``test_solved_state_equals_closed_form`` in ``tests/test_model.py`` hold the model's after-rise and after-fall levels. The ideal-switch proof (``doc/studies/ideal_switches.rst``, ``tests/test_ideal_switches.py``) starts the tanks at i VDDIO/N and finds the charge-sharing levels in ngspice for c = 3 and 1000. The tank size study gives each tank's worst deviation from i VDDIO/N against c. Pending: the staircase bench, the convergence bench and the after-fall ``start`` of ``ugs_out4``.
    * - R7
      - Sizing for 4 mA at 0.4 V is not the kit's 4 mA class and fails at ss.
      - medium

@@ -54,8 +54,9 @@ def write_atomic(path, text):
     path = Path(path)
     if not path.parent.is_dir():
         raise KitError(f"output folder {path.parent} not found")
-    handle = tempfile.NamedTemporaryFile("w", encoding="utf-8", dir=path.parent,
-                                         prefix=f".{path.name}.", suffix=".tmp", delete=False)
+    binary = isinstance(text, bytes)
+    handle = tempfile.NamedTemporaryFile("wb" if binary else "w", encoding=None if binary else "utf-8",
+                                         dir=path.parent, prefix=f".{path.name}.", suffix=".tmp", delete=False)
     try:
         with handle:
             handle.write(text)
