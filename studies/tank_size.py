@@ -24,7 +24,7 @@ DEFAULT_RESULTS = "doc/studies/tank_size_results.rst"
 LEVELS = 4
 RATIOS = range(1, 13)
 CHECK_RATIO = 6
-# the tank_level row asks at least 15 pF a level at every corner
+# least capacitance of a level, at every corner
 LEAST_LEVEL_PF = 15.0
 SECOND_RATIO = 6
 CORNER_CAPS = {"tt": "cap_typ", "ss": "cap_wcs"}

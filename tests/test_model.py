@@ -237,3 +237,43 @@ def test_command_fails_with_one_line(capsys, tmp_path):
     error = capsys.readouterr().err.strip().splitlines()
     assert len(error) == 1 and error[0].startswith("energy: ") and "no such gate table" in error[0]
 
+
+
+def test_inputs_just_inside_the_limits_run():
+    assert steady_state(1, 1e-6).supply_share == pytest.approx(1.0)
+    assert steady_state(4, 3, [0.999] * 8).supply_energy > 0
+    table = read_table(ROUND_TABLE)
+    assert capacitance(table, "tt", "sg13_hv_pmos", 1.0, 1.0, 1.0) == pytest.approx(5.4)
+    assert capacitance(table, "tt", "sg13_hv_pmos", 1.0, 1.0, 0.0) == pytest.approx(2.2)
+
+
+@pytest.mark.parametrize("fraction", [-1e-9, 1 + 1e-9])
+def test_channel_voltage_just_outside_the_rails_fails(fraction):
+    with pytest.raises(ModelError, match="within 0 and VDDIO"):
+        capacitance(read_table(ROUND_TABLE), "tt", "sg13_hv_pmos", 1.0, 1.0, fraction)
+
+
+def test_settling_model_against_ngspice(tmp_path):
+    # 200 ohm leaves 4% of each tank step and 9% of each rail step. A select is on for its period
+    # less the dead time and one edge, so the switch conducts for 2.39 ns.
+    from benches.ideal.run import run_case
+
+    conducting = 2.5e-9 - 100e-12 - 10e-12
+    left = {level: residual(200, 5e-12, 3, conducting, rail=level in (0, 4)) for level in range(5)}
+    cycle = steady_state(4, 3, [left[level] for level in steady_state(4, 3).order])
+    found = run_case(4, 3, 40, tmp_path, ron=200)
+    assert found["supply_energy"] == pytest.approx(cycle.supply_energy, rel=0.002)
+    assert [found[f"t{i}_rise"] for i in (1, 2, 3)] == pytest.approx(cycle.after_rise, abs=5e-4)
+    assert [found[f"t{i}_fall"] for i in (1, 2, 3)] == pytest.approx(cycle.after_fall, abs=5e-4)
+    assert cycle.supply_energy < steady_state(4, 3).supply_energy - 0.002
+
+
+def test_the_documented_outputs_are_the_command_s(capsys):
+    text = (ROOT / "doc" / "energy_model.rst").read_text()
+    blocks = re.findall(r"\.\. code-block:: text\n\n((?:   .*\n|\n)+)", text)
+    printed = []
+    for arguments in ([], ["--corner", "ss"]):
+        assert main(arguments) == 0
+        printed.append(capsys.readouterr().out)
+    documented = ["\n".join(line[3:] for line in block.rstrip("\n").split("\n")) + "\n" for block in blocks[1:]]
+    assert documented == printed

@@ -115,8 +115,13 @@ def test_padring_without_plate_bands_fails(tmp_path):
         slot_rows(padring=path)
 
 
-def test_row_above_the_largest_device_fails(tmp_path):
+@pytest.mark.parametrize("top, fits", [(76.0, True), (76.4, False)])
+def test_row_at_the_largest_device(tmp_path, top, fits):
+    # 79.48 um of slot leaves a 75 um row, so the band's height decides around 5625 um2
     path = tmp_path / "padring.toml"
-    path.write_text('width = 80.0\n[[band]]\nnet = "iovss"\nlayer = "Metal5"\ny = [0.0, 80.0]\n')
-    with pytest.raises(StudyError, match="above MIM.g"):
-        slot_rows(padring=path)
+    path.write_text(f'width = 79.48\n[[band]]\nnet = "iovss"\nlayer = "Metal5"\ny = [0.0, {top}]\n')
+    if fits:
+        assert slot_rows(padring=path)[0][0].area == pytest.approx(75.0 * 74.8)
+    else:
+        with pytest.raises(StudyError, match="above MIM.g"):
+            slot_rows(padring=path)

@@ -1,0 +1,41 @@
+import pytest
+
+from studies.spice import SpiceError, corner, figures, model_lines, need, run, spiceinit
+
+
+def test_figures_are_read_by_name():
+    text = "Circuit: deck\nq                   =  -5.9e-14 from=  0.0e+00 to=  1.0e-09\nr = 372.8\nc = 1.5e-14\n"
+    assert figures(text) == {"r": 372.8, "c": 1.5e-14}
+
+
+@pytest.mark.parametrize("text, words", [("r = failed\n", "r reads 'failed'"), ("r = nan\n", "r reads 'nan'"),
+                                         ("r = 1\nr = 2\n", "r printed twice")])
+def test_garbled_or_repeated_figure_fails(text, words):
+    with pytest.raises(SpiceError, match=words):
+        figures(text)
+
+
+def test_missing_figure_is_named():
+    with pytest.raises(SpiceError, match="deck: no figure c, p"):
+        need({"r": 1.0}, ["r", "c", "p"])
+
+
+def test_a_run_returns_its_printed_figures(tmp_path):
+    deck = "divider\nV1 a 0 2\nR1 a b 1k\nR2 b 0 1k\n.control\nop\nlet half = v(b)\nprint half\n.endc\n.end\n"
+    assert run(deck, tmp_path, "divider") == {"half": pytest.approx(1.0)}
+    assert (tmp_path / ".spiceinit").read_text().startswith("set num_threads=1\n")
+
+
+def test_a_failed_run_fails(tmp_path):
+    deck = "broken\nV1 a 0 2\nR1 a b 1k\n.control\nop\nquit 3\n.endc\n.end\n"
+    with pytest.raises(SpiceError, match="broken: ngspice exited 3"):
+        run(deck, tmp_path, "broken")
+
+
+def test_unknown_corner_and_missing_kit_fail(tmp_path):
+    with pytest.raises(SpiceError, match="unknown corner 'ff'"):
+        corner("ff")
+    with pytest.raises(SpiceError, match="kit ihp-sg13g2 not installed"):
+        model_lines("tt", tmp_path)
+    with pytest.raises(SpiceError, match="not found"):
+        spiceinit(tmp_path / "nokit")
