@@ -18,6 +18,7 @@ class Drv4:
         check_keys(sizes, ["switch", "logic", "gate"], "sizes")
         self.switches = self.read_switches()
         self.length = number(sizes.get("logic", {}), "l", "logic")
+        self.driver_gates = {switch["index"]: [] for switch in self.switches}
         self.gates = self.build_gates()
 
     def read_switches(self):
@@ -58,6 +59,11 @@ class Drv4:
 
     def build_gates(self):
         gates = []
+
+        def add(index, gate):
+            gates.append(gate)
+            self.driver_gates[index].append(gate)
+
         nor_n, nor_p, _ = self.gate_size("nor4")
         nand_n, nand_p, _ = self.gate_size("nand2")
         tapers = [self.gate_size(f"taper{k}", True) for k in (1, 2, 3)]
@@ -70,24 +76,24 @@ class Drv4:
         for switch in self.switches:
             j = switch["index"]
             if switch["type"] == "nmos":
-                gates.append(inverter(f"sense{j}", switch["gate"], f"off{j}", *sense["nmos"]))
+                add(j, inverter(f"sense{j}", switch["gate"], f"off{j}", *sense["nmos"]))
             else:
-                gates.append(inverter(f"sense{j}", switch["gate"], f"seen{j}", *sense["pmos"]))
-                gates.append(inverter(f"relay{j}", f"seen{j}", f"off{j}", *relay))
-            gates.append(nand2(f"busy{j}", f"enb{j}", f"off{j}", f"busy{j}", nand_n, nand_p))
+                add(j, inverter(f"sense{j}", switch["gate"], f"seen{j}", *sense["pmos"]))
+                add(j, inverter(f"relay{j}", f"seen{j}", f"off{j}", *relay))
+            add(j, nand2(f"busy{j}", f"enb{j}", f"off{j}", f"busy{j}", nand_n, nand_p))
 
         # one interlocked, tapered driver a switch
         for switch in self.switches:
             i = switch["index"]
             others = [f"busy{k}" for k in range(LEVELS + 1) if k != i]
-            gates.append(nor(f"free{i}", others, f"free{i}", nor_n, nor_p))
-            gates.append(nand2(f"enable{i}", f"s{i}", f"free{i}", f"enb{i}", nand_n, nand_p))
+            add(i, nor(f"free{i}", others, f"free{i}", nor_n, nor_p))
+            add(i, nand2(f"enable{i}", f"s{i}", f"free{i}", f"enb{i}", nand_n, nand_p))
             stages = tapers if switch["type"] == "nmos" else tapers[1:]
             net = f"enb{i}"
             for stage, (n_width, p_width, fingers) in enumerate(stages, start=1):
                 last = stage == len(stages)
                 output = switch["gate"] if last else f"d{i}_{stage}"
-                gates.append(inverter(f"taper{i}_{stage}", net, output, n_width, p_width, fingers))
+                add(i, inverter(f"taper{i}_{stage}", net, output, n_width, p_width, fingers))
                 net = output
         return gates
 

@@ -1,15 +1,14 @@
 import argparse
 import math
 import sys
-import tomllib
 from pathlib import Path
 
 from model.gate import (GATE_TABLE, activations, driver_capacitances, gate_term, load_cell, read_table,
                         switch_capacitances)
 from model.stepwise import ModelError, check_ratio, residual, steady_state
+from tech.corners import LIMITS, CornerError, corner
 
 ROOT = Path(__file__).resolve().parents[1]
-LIMITS = ROOT / "signoff" / "ugstair.limits.toml"
 SIZES = ROOT / "cells" / "ugs_drv4.toml"
 PARTS = ("ideal", "ripple", "settling", "gates", "drivers", "sequencer")
 
@@ -17,21 +16,10 @@ PARTS = ("ideal", "ripple", "settling", "gates", "drivers", "sequencer")
 def read_corner(name, path=LIMITS):
     """VDDIO and the stated load of a corner of the specification."""
     try:
-        with open(path, "rb") as handle:
-            corners = tomllib.load(handle).get("corner", [])
-    except FileNotFoundError:
-        raise ModelError(f"{path}: no such file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ModelError(f"{path}: not TOML ({error})") from None
-    for entry in corners:
-        if entry.get("name") == name:
-            params = entry.get("params", {})
-            for key in ("vddio", "cload"):
-                value = params.get(key)
-                if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
-                    raise ModelError(f"{path}: corner {name} has no {key}")
-            return params["vddio"], params["cload"]
-    raise ModelError(f"{path}: no corner {name!r}")
+        found = corner(name, path)
+    except CornerError as error:
+        raise ModelError(str(error)) from None
+    return found["vddio"], found["cload"]
 
 
 def cycle_energy(levels, ratio, load, vddio, switches=None, drivers=None, sequencer=0.0, residuals=None):

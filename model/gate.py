@@ -97,15 +97,15 @@ def node_loads(cell, table, corner):
 def driver_nets(cell, index):
     """The nets that swing once up and once down each time switch index turns on and off.
 
-    The free net of every other switch rises when this switch goes idle and falls when the next one
-    turns on, so it is counted with the switch that goes idle."""
-    levels = len(cell.switches) - 1
-    switch = cell.switches[index]
-    stages = 3 if switch["type"] == "nmos" else 2
-    nets = [f"enb{index}", *[f"d{index}_{k}" for k in range(1, stages)], switch["gate"], f"off{index}", f"busy{index}"]
-    if switch["type"] == "pmos":
-        nets.append(f"seen{index}")
-    nets += [f"free{k}" for k in range(levels + 1) if k != index]
+    These are the outputs of the switch's own gates, except its free net. The free net of every other
+    switch rises when this switch goes idle and falls when the next one turns on, so it is counted with
+    the switch that goes idle."""
+    nets = []
+    for owner, gates in cell.driver_gates.items():
+        for gate in gates:
+            free = gate.kind.startswith("nor")
+            if (owner == index) != free:
+                nets.append(gate.output)
     return nets
 
 

@@ -179,7 +179,8 @@ def check_start(start, levels):
 def worst_deviation(cycle):
     """Largest gap between a tank and its even level i/N, after a rise or a fall, in VDDIO."""
     n = cycle.levels
-    gaps = [abs(value - (i + 1) / n) for levels in (cycle.after_rise, cycle.after_fall) for i, value in enumerate(levels)]
+    gaps = [abs(value - (i + 1) / n)
+            for levels in (cycle.after_rise, cycle.after_fall) for i, value in enumerate(levels)]
     return max(gaps, default=0.0)
 
 

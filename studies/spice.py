@@ -3,15 +3,12 @@ import re
 import subprocess
 from pathlib import Path
 
+from tech import corners
 from tech.kitfiles import KitError, default_pdk_root, kit_file
 
 KIT = "ihp-sg13g2"
 MODELS = "libs.tech/ngspice/models"
 OSDI = "libs.tech/ngspice/osdi/psp103.osdi"
-CORNERS = {
-    "tt": {"mos": "mos_tt", "cap": "cap_typ", "temp": 25, "vddio": 3.3},
-    "ss": {"mos": "mos_ss", "cap": "cap_wcs", "temp": 125, "vddio": 3.0},
-}
 # every figure a deck reports is one line "name = value" from a .control echo or print
 FIGURE = re.compile(r"^(\w+)\s+=\s+(\S+)\s*$")
 RUN_SECONDS = 600
@@ -22,9 +19,10 @@ class SpiceError(Exception):
 
 
 def corner(name):
-    if name not in CORNERS:
-        raise SpiceError(f"unknown corner {name!r}, expected one of {', '.join(CORNERS)}")
-    return CORNERS[name]
+    try:
+        return corners.corner(name)
+    except corners.CornerError as error:
+        raise SpiceError(str(error)) from None
 
 
 def model_lines(name, pdk_root=None):

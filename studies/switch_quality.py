@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from studies import spice
+from studies.report import rst_table
 from tech.kitfiles import KitError, write_atomic
 
 PROGRAM = "switch_quality"
@@ -402,14 +403,6 @@ def picoseconds(seconds):
     return f"{value:.2f}"
 
 
-def table(head, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(head, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(head, widths)).rstrip(), rule]
-    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
-    return lines + [rule]
-
-
 def corner_title(corner_name):
     settings = spice.corner(corner_name)
     return f"{corner_name} ({settings['mos']}, {settings['temp']} °C, VDDIO = {settings['vddio']} V)"
@@ -428,7 +421,7 @@ def small_signal_table(results, corner_name):
                     f"{found.capacitance[k] * 1e15 / REFERENCE_WIDTH:.3f}"]
         row += [picoseconds(results.sweeps[(switch.name, corner_name)].quality(k)) for switch in TYPES]
         rows.append(row)
-    return table(head, rows)
+    return rst_table(head, rows)
 
 
 def saturation(found):
@@ -460,7 +453,7 @@ def step_table(results, steps):
                 else:
                     row += [f"{item.ratio:.2f}", saturation(item), picoseconds(item.p_step)]
             rows.append(row)
-    return table(head, rows)
+    return rst_table(head, rows)
 
 
 def choice_table(results, steps):
@@ -474,7 +467,7 @@ def choice_table(results, steps):
         label = next(switch.label for switch in TYPES if switch.name == name)
         rows.append([str(level), f"{vddio('tt') * level / steps:.3f}", label, picoseconds(worst.p_step),
                      f"{worst.corner}, {worst.direction}"])
-    return table(head, rows)
+    return rst_table(head, rows)
 
 
 def render_results(results):

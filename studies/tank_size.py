@@ -8,8 +8,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from model.energy import read_corner
+from tech.corners import CornerError, corner, read_corners
 from benches.ideal.run import IdealError, run_case
 from model.stepwise import ModelError, extra_loss, iterate, steady_state, worst_deviation
+from studies.report import rst_table
 from studies.spice import SpiceError, model_lines, need, run
 from tech.kitfiles import KitError, default_pdk_root, kit_file, read_text, write_atomic
 from tech.read_rules import MissingEntry, load as load_rules
@@ -27,7 +29,6 @@ CHECK_RATIO = 6
 # least capacitance of a level, at every corner
 LEAST_LEVEL_PF = 15.0
 SECOND_RATIO = 6
-CORNER_CAPS = {"tt": "cap_typ", "ss": "cap_wcs"}
 MOST_SLOTS = 16
 SETTLED = 1e-3
 BOTTOM_PLATE = "Metal5"
@@ -80,19 +81,21 @@ def sweep(levels=LEVELS, ratios=RATIOS, scale=1.0):
 
 # cap_cmim density from the kit
 
-def cap_density(corner, pdk_root=None):
+def cap_density(corner_name, pdk_root=None):
     """Area and edge capacitance of cap_cmim at a corner, in fF/um2 and fF/um, read from the kit's model files."""
-    if corner not in CORNER_CAPS:
-        raise StudyError(f"unknown corner {corner!r}")
+    try:
+        cap = corner(corner_name)["cap"]
+    except CornerError as error:
+        raise StudyError(str(error)) from None
     root = pdk_root or default_pdk_root()
     try:
-        corners = read_text(kit_file(root, "ihp-sg13g2", "libs.tech/ngspice/models/cornerCAP.lib"))
+        sections = read_text(kit_file(root, "ihp-sg13g2", "libs.tech/ngspice/models/cornerCAP.lib"))
         models = read_text(kit_file(root, "ihp-sg13g2", "libs.tech/ngspice/models/capacitors_mod.lib"))
     except KitError as error:
         raise StudyError(str(error)) from None
-    section = re.search(rf"(?ims)^\.lib\s+{CORNER_CAPS[corner]}\s*$(.*?)^\.endl", corners)
+    section = re.search(rf"(?ims)^\.lib\s+{cap}\s*$(.*?)^\.endl", sections)
     if not section:
-        raise StudyError(f"cornerCAP.lib: no section {CORNER_CAPS[corner]}")
+        raise StudyError(f"cornerCAP.lib: no section {cap}")
     area = re.search(r"(?im)^\.param\s+cap_carea\s*=\s*([0-9.eE*+-]+)\s*$", section[1])
     edge = re.search(r"(?im)^\.model\s+cmim_core\s+C\s*\(.*\bCJSW\s*=\s*([0-9.eE+-]+)", models)
     if not area or not edge:
@@ -154,17 +157,20 @@ def slot_rows(padring=PADRING, rules=RULES):
 def least_slots(rows, density, levels, least_pf, most=MOST_SLOTS):
     """The fewest slots whose rows split into levels - 1 groups of at least least_pf each.
 
-    Rows of equal size are interchangeable, so each level takes a count of every row size."""
+    Rows of equal size are interchangeable, so each level takes a count of every row size, and the plan
+    gives each level as pairs of a count and one row of that size."""
     sizes = {}
     for row in rows:
         key = round(device_pf(row, density), 9)
-        sizes[key] = sizes.get(key, 0) + 1
+        count, first = sizes.get(key, (0, row))
+        sizes[key] = (count + 1, first)
     values = sorted(sizes, reverse=True)
     for slots in range(1, most + 1):
-        stock = [sizes[value] * slots for value in values]
+        stock = [sizes[value][0] * slots for value in values]
         plan = split(values, stock, levels - 1, least_pf)
         if plan is not None:
-            return slots, [[(count, value) for count, value in zip(level, values) if count] for level in plan]
+            return slots, [[(count, sizes[value][1]) for count, value in zip(level, values) if count]
+                           for level in plan]
     raise StudyError(f"{levels - 1} levels of {least_pf:g} pF do not fit in {most} slots")
 
 
@@ -190,12 +196,11 @@ def tank_plan(ratio, rows, width, most_area, densities, levels=LEVELS):
     """Slots, devices and capacitance of a tank of ratio C_T/C_L at the stated load."""
     _, load = read_corner("tt")
     least_pf = ratio * load * 1e12
-    binding = min(densities, key=lambda corner: densities[corner][0])
+    binding = min(densities, key=lambda name: densities[name][0])
     slots, plan = least_slots(rows, densities[binding], levels, least_pf)
-    by_size = {round(device_pf(row, densities[binding]), 9): row for row in rows}
-    levels_pf = {corner: [sum(count * device_pf(by_size[pf], density) for count, pf in level) for level in plan]
-                 for corner, density in densities.items()}
-    area = sum(count * by_size[pf].area for level in plan for count, pf in level)
+    levels_pf = {name: [sum(count * device_pf(row, density) for count, row in level) for level in plan]
+                 for name, density in densities.items()}
+    area = sum(count * row.area for level in plan for count, row in level)
     devices = [sum(count for count, _ in level) for level in plan]
     return {"ratio": ratio, "least_pf": least_pf, "binding": binding, "slots": slots, "devices": devices,
             "levels_pf": levels_pf, "area": area, "share": area / most_area, "width": slots * width}
@@ -221,12 +226,12 @@ def ngspice_point(work, ratio=CHECK_RATIO):
         raise StudyError(str(error)) from None
 
 
-def device_check(row, corner, work):
+def device_check(row, corner_name, work):
     """Capacitance of one cap_cmim row device in ngspice, charged by a known current."""
     current, time = 1e-3, 1e-9
     deck = "\n".join([
         "cap_cmim row device",
-        *model_lines(corner),
+        *model_lines(corner_name),
         "Icharge 0 top PULSE(0 1m 0 1p 1p 1n 10n)",
         "Rbleed top 0 1e12",
         f"Xcap top 0 cap_cmim w={row.width:g}u l={row.height:g}u",
@@ -239,21 +244,13 @@ def device_check(row, corner, work):
         ".endc",
         ".end",
     ]) + "\n"
-    return need(run(deck, Path(work) / f"device_{corner}", "device"), ["capacitance_pf"], "device")[0]
+    return need(run(deck, Path(work) / f"device_{corner_name}", "device"), ["capacitance_pf"], "device")[0]
 
 
 # report
 
-def table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        lines.append("   * - " + row[0])
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return lines + [""]
-
-
 def results(work):
-    densities = {corner: cap_density(corner) for corner in CORNER_CAPS}
+    densities = {name: cap_density(name) for name in read_corners()}
     vddio, load = read_corner("tt")
     scale = load * vddio ** 2
     rows, width, most_area = slot_rows()
@@ -267,34 +264,35 @@ def results(work):
     lines = [f".. generated by studies/tank_size.py; run `{COMMAND}` to rebuild", ""]
     lines += [f"Charge-sharing model, N = {LEVELS}, C_L = {load * 1e12:g} pF, VDDIO = {vddio:g} V "
               f"(tt), from `{COMMAND}`.", ""]
-    lines += table(
+    lines += rst_table(
         ["c = C_T/C_L", "supply energy (C_L VDDIO^2)", "at tt (pJ)", "over C_L VDDIO^2/N", "supply share",
          "least step (VDDIO/N)", "worst level deviation (VDDIO)"],
         [[f"{row['ratio']:g}", f"{row['energy']:.4f}", f"{row['energy_pj']:.2f}", f"{100 * row['extra']:.1f} %",
           f"{row['share']:.4f}", f"{row['least_step']:.3f}", f"{row['deviation']:.4f}"]
-         for row in sweep(LEVELS, RATIOS, scale)])
+         for row in sweep(LEVELS, RATIOS, scale)]) + [""]
     lines += [f"ngspice check at c = {CHECK_RATIO}, ideal switches (``benches/ideal/stepwise_n{LEVELS}.sp``, "
               f"{cycles} cycles from even levels):", ""]
-    lines += table(
+    lines += rst_table(
         ["figure", "ngspice", "model"],
         [["supply energy (C_L VDDIO^2)", f"{point['supply_energy']:.4f}", f"{model.supply_energy:.4f}"]]
         + [[f"T{i} after a fall (VDDIO)", f"{point[f't{i}_fall']:.4f}", f"{model.after_fall[i - 1]:.4f}"]
-           for i in range(1, LEVELS)])
+           for i in range(1, LEVELS)]) + [""]
     area, edge = densities["tt"]
     lines += [f"cap_cmim rows of one {width:g} um slot (the kit's cap_typ density {area:g} fF/um2 and "
               f"{edge:g} fF/um of edge; cap_wcs {densities['ss'][0]:g} fF/um2):", ""]
-    lines += table(
+    lines += rst_table(
         ["band", "y (um)", "MIM (um)", "area (um2)", "tt (pF)", "ss (pF)"],
         [[row.net, f"{row.bottom:g} to {row.top:g}", f"{row.width:g} x {row.height:g}", f"{row.area:.0f}",
-          f"{device_pf(row, densities['tt']):.3f}", f"{device_pf(row, densities['ss']):.3f}"] for row in rows])
+          f"{device_pf(row, densities['tt']):.3f}", f"{device_pf(row, densities['ss']):.3f}"]
+         for row in rows]) + [""]
     lines += [f"One {big.width:g} x {big.height:g} um device in ngspice at tt: {measured:.3f} pF, "
               f"against {device_pf(big, densities['tt']):.3f} pF from the density.", ""]
-    lines += table(
+    lines += rst_table(
         ["tank", "c at 5 pF", "slots", "devices a level", "least level tt (pF)", "least level ss (pF)",
          "MIM (um2)", "of MIM.gR"],
         [[name, f"{plan['ratio']:g}", f"{plan['slots']}", ", ".join(str(count) for count in plan['devices']),
           f"{min(plan['levels_pf']['tt']):.2f}", f"{min(plan['levels_pf']['ss']):.2f}", f"{plan['area']:.0f}",
-          f"{100 * plan['share']:.1f} %"] for name, plan in zip(("release 1", "release 2"), chosen)])
+          f"{100 * plan['share']:.1f} %"] for name, plan in zip(("release 1", "release 2"), chosen)]) + [""]
     return "\n".join(lines).rstrip() + "\n", {"point": point, "model": model, "measured": measured, "big": big,
                                               "densities": densities, "chosen": chosen}
 
@@ -307,7 +305,7 @@ def main(argv=None):
     try:
         text, _ = results(arguments.work)
         write_atomic(arguments.results, text)
-    except (StudyError, ModelError, SpiceError, KitError) as error:
+    except (StudyError, ModelError, SpiceError, KitError, CornerError) as error:
         print(f"{PROGRAM}: {error}", file=sys.stderr)
         return 1
     sys.stdout.write(text)

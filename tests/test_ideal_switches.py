@@ -158,20 +158,16 @@ def test_missing_bench_figure_is_an_error():
 
 # hand points
 
-def test_hand_point_four_levels_ratio_three(tmp_path):
-    figures = run_case(4, 3, CYCLES[4, 3], tmp_path)
-    assert [figures[f"t{i}_fall"] for i in (1, 2, 3)] == pytest.approx([4 / 13, 7 / 13, 10 / 13], abs=0.01)
-    assert [figures[f"t{i}_rise"] for i in (1, 2, 3)] == pytest.approx([3 / 13, 6 / 13, 9 / 13], abs=0.01)
-    assert figures["supply_share"] == pytest.approx(4 / 13, rel=0.02)
-    assert figures["supply_energy"] == pytest.approx(4 / 13, rel=0.02)
-
-
-def test_hand_point_four_levels_large_tanks(tmp_path):
-    figures = run_case(4, 1000, CYCLES[4, 1000], tmp_path)
-    assert [figures[f"t{i}_fall"] for i in (1, 2, 3)] == pytest.approx([1 / 4, 2 / 4, 3 / 4], abs=0.01)
-    assert [figures[f"t{i}_rise"] for i in (1, 2, 3)] == pytest.approx([1 / 4, 2 / 4, 3 / 4], abs=0.01)
-    assert figures["supply_share"] == pytest.approx(1 / 4, rel=0.02)
-    assert figures["supply_energy"] == pytest.approx(1 / 4, rel=0.02)
+@pytest.mark.parametrize("ratio, rise, fall, share", [
+    (3, [3 / 13, 6 / 13, 9 / 13], [4 / 13, 7 / 13, 10 / 13], 4 / 13),
+    (1000, [1 / 4, 2 / 4, 3 / 4], [1 / 4, 2 / 4, 3 / 4], 1 / 4),
+])
+def test_hand_point_four_levels(tmp_path, ratio, rise, fall, share):
+    figures = run_case(4, ratio, CYCLES[4, ratio], tmp_path)
+    assert [figures[f"t{i}_fall"] for i in (1, 2, 3)] == pytest.approx(fall, abs=0.01)
+    assert [figures[f"t{i}_rise"] for i in (1, 2, 3)] == pytest.approx(rise, abs=0.01)
+    assert figures["supply_share"] == pytest.approx(share, rel=0.02)
+    assert figures["supply_energy"] == pytest.approx(share, rel=0.02)
 
 
 # bad input

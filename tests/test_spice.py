@@ -33,7 +33,7 @@ def test_a_failed_run_fails(tmp_path):
 
 
 def test_unknown_corner_and_missing_kit_fail(tmp_path):
-    with pytest.raises(SpiceError, match="unknown corner 'ff'"):
+    with pytest.raises(SpiceError, match="no corner 'ff'"):
         corner("ff")
     with pytest.raises(SpiceError, match="kit ihp-sg13g2 not installed"):
         model_lines("tt", tmp_path)

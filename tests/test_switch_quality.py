@@ -173,7 +173,7 @@ def test_garbled_figure_fails_the_command(monkeypatch, tmp_path, capsys):
 
 
 def test_unknown_corner_fails(tmp_path):
-    with pytest.raises(study.StudyError, match="unknown corner 'ff'"):
+    with pytest.raises(study.StudyError, match="no corner 'ff'"):
         study.sweep(study.NMOS, "ff", tmp_path)
 
 

@@ -104,7 +104,7 @@ def test_missing_kit_fails(tmp_path):
 
 
 def test_unknown_corner_fails():
-    with pytest.raises(StudyError, match="unknown corner 'ff'"):
+    with pytest.raises(StudyError, match="no corner 'ff'"):
         cap_density("ff")
 
 

@@ -1,0 +1,7 @@
+def rst_table(heading, rows, indent=""):
+    """The lines of a simple RST table, each column as wide as its widest cell."""
+    lines = [heading, *rows]
+    widths = [max(len(str(line[k])) for line in lines) for k in range(len(heading))]
+    rule = indent + "  ".join("=" * width for width in widths)
+    body = [indent + "  ".join(str(cell).ljust(width) for cell, width in zip(line, widths)).rstrip() for line in lines]
+    return [rule, body[0], rule, *body[1:], rule]

@@ -1,0 +1,42 @@
+import math
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "ugstair.limits.toml"
+
+
+class CornerError(Exception):
+    pass
+
+
+def read_corners(path=LIMITS):
+    """The specification's corners by name: model sections, temperature, VDDIO and the stated load."""
+    try:
+        with open(path, "rb") as handle:
+            entries = tomllib.load(handle).get("corner", [])
+    except FileNotFoundError:
+        raise CornerError(f"{path}: no such file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CornerError(f"{path}: not TOML ({error})") from None
+    corners = {}
+    for entry in entries:
+        name = entry.get("name")
+        params = entry.get("params", {})
+        values = {"temp": entry.get("temp"), "vddio": params.get("vddio"), "cload": params.get("cload")}
+        for key, value in values.items():
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                    or (key != "temp" and value <= 0):
+                raise CornerError(f"{path}: corner {name} has no {key}")
+        for key in ("process", "cap"):
+            if not isinstance(entry.get(key), str):
+                raise CornerError(f"{path}: corner {name} has no {key}")
+        corners[name] = {"mos": f"mos_{entry['process']}", "cap": f"cap_{entry['cap']}", **values}
+    return corners
+
+
+def corner(name, path=LIMITS):
+    corners = read_corners(path)
+    if name not in corners:
+        raise CornerError(f"{path}: no corner {name!r}")
+    return corners[name]

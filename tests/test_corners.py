@@ -1,0 +1,37 @@
+import pytest
+
+from tech.corners import CornerError, corner, read_corners
+
+
+def test_corners_of_the_specification():
+    assert read_corners() == {
+        "tt": {"mos": "mos_tt", "cap": "cap_typ", "temp": 25, "vddio": 3.3, "cload": 5e-12},
+        "ss": {"mos": "mos_ss", "cap": "cap_wcs", "temp": 125, "vddio": 3.0, "cload": 5e-12},
+    }
+
+
+CORNER = '[[corner]]\nname = "tt"\nprocess = "tt"\ntemp = 25\ncap = "typ"\nparams = {vddio = 3.3, cload = 5e-12}\n'
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("vddio = 3.3, ", "", "corner tt has no vddio"),
+    ("vddio = 3.3", "vddio = 0.0", "corner tt has no vddio"),
+    ("temp = 25", 'temp = "warm"', "corner tt has no temp"),
+    ('cap = "typ"\n', "", "corner tt has no cap"),
+    ("[[corner]]", "[[corner]", "not TOML"),
+])
+def test_garbled_corner_fails(tmp_path, old, new, words):
+    path = tmp_path / "limits.toml"
+    path.write_text(CORNER.replace(old, new))
+    with pytest.raises(CornerError, match=words):
+        read_corners(path)
+
+
+def test_missing_file_and_unknown_corner_fail(tmp_path):
+    with pytest.raises(CornerError, match="no such file"):
+        read_corners(tmp_path / "none.toml")
+    path = tmp_path / "limits.toml"
+    path.write_text(CORNER)
+    assert corner("tt", path)["vddio"] == 3.3
+    with pytest.raises(CornerError, match="no corner 'ss'"):
+        corner("ss", path)
