@@ -62,11 +62,14 @@ views: lef schematic
 	cp $(LEF) lef/
 	cp $(CDL) cells/
 
-# rewrite the studies' committed results, then print E_cycle of the drawn sizes
+# rewrite the studies' committed results and the swept sizes with their views, then print E_cycle of the drawn sizes
 studies:
 	$(PYTHON) -m studies.switch_quality
 	$(PYTHON) -m benches.ideal.run
 	$(PYTHON) -m studies.tank_size
+	$(PYTHON) -m studies.switch_widths --workers 7
+	$(MAKE) views
+	$(PYTHON) -m studies.drv4_energy
 	$(PYTHON) -m model.energy
 
 # read the kit again into the committed tables

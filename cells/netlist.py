@@ -81,8 +81,11 @@ def inverter(name, a, y, n_width, p_width, fingers=1):
     return Gate(name, "inv", columns, n_nodes, p_nodes, y, n_width, p_width)
 
 
-def nand2(name, a, b, y, n_width, p_width):
-    return Gate(name, "nand2", [a, b], [y, None, "iovss"], ["iovdd", y, "iovdd"], y, n_width, p_width)
+def nand(name, inputs, y, n_width, p_width):
+    count = len(inputs)
+    n_nodes = [y] + [None] * (count - 1) + ["iovss"]
+    p_nodes = ["iovdd" if k % 2 == 0 else y for k in range(count + 1)]
+    return Gate(name, f"nand{count}", list(inputs), n_nodes, p_nodes, y, n_width, p_width)
 
 
 def nor(name, inputs, y, n_width, p_width):

@@ -1,8 +1,8 @@
 import argparse
 from pathlib import Path
 
-from cells.netlist import (BODY, MODELS, NetlistError, check_keys, fail, inverter, load_sizes, nand2, nor,
-                           number, spice_number)
+from cells.netlist import (BODY, MODELS, NetlistError, check_keys, fail, inverter, load_sizes, nand, number,
+                           spice_number)
 from tech.kitfiles import KitError, write_atomic
 
 HERE = Path(__file__).resolve().parent
@@ -10,12 +10,14 @@ SIZES = HERE / "ugs_drv4.toml"
 PORTS = ["pad", "s0", "s1", "s2", "s3", "s4", "t1", "t2", "t3", "iovdd", "iovss", "vdd", "vss"]
 LEVELS = 4
 DIODE = {"w": 1.26, "l": 27.78}
+# The gate cell drawn with 0.3 um fingers failed LVS, so no finger below the narrowest that passed is taken.
+LEAST_FINGER = 0.5
 
 
 class Drv4:
     def __init__(self, sizes):
         self.sizes = sizes
-        check_keys(sizes, ["switch", "logic", "gate"], "sizes")
+        check_keys(sizes, ["switch", "driver", "logic", "gate"], "sizes")
         self.switches = self.read_switches()
         self.length = number(sizes.get("logic", {}), "l", "logic")
         self.driver_gates = {switch["index"]: [] for switch in self.switches}
@@ -53,9 +55,27 @@ class Drv4:
         table = self.sizes.get("gate", {}).get(name)
         if table is None:
             raise NetlistError(f"sizes: missing [gate.{name}]")
-        check_keys(table, ["n", "p", "fingers"] if fingers else ["n", "p"], f"gate.{name}")
-        count = int(number(table, "fingers", f"gate.{name}")) if fingers else 1
-        return number(table, "n", f"gate.{name}"), number(table, "p", f"gate.{name}"), count
+        return stage_size(table, f"gate.{name}", fingers)
+
+    def driver_stages(self, switch):
+        index = switch["index"]
+        where = f"driver.{index}"
+        table = self.sizes.get("driver", {}).get(str(index))
+        if table is None:
+            raise NetlistError(f"sizes: missing [{where}]")
+        check_keys(table, ["stages", "sense"], where)
+        if not isinstance(table.get("sense"), dict):
+            raise NetlistError(f"{where}: missing sense = {{n, p, fingers}}")
+        stages = table.get("stages")
+        if not isinstance(stages, list) or not stages or not all(isinstance(stage, dict) for stage in stages):
+            raise NetlistError(f"{where}: stages must be a list of {{n, p, fingers}} tables")
+        # the go net is low to close a switch, so an NMOS gate needs an odd count of stages and a PMOS gate an even one
+        wanted = 1 if switch["type"] == "nmos" else 0
+        if len(stages) % 2 != wanted:
+            parity = "an odd" if wanted else "an even"
+            raise NetlistError(f"{where}: a {switch['type']} switch needs {parity} number of stages, not {len(stages)}")
+        sizes = [stage_size(stage, f"{where} stage {count}", True) for count, stage in enumerate(stages, start=1)]
+        return sizes, stage_size(table["sense"], f"{where} sense", True)
 
     def build_gates(self):
         gates = []
@@ -64,37 +84,47 @@ class Drv4:
             gates.append(gate)
             self.driver_gates[index].append(gate)
 
-        nor_n, nor_p, _ = self.gate_size("nor4")
-        nand_n, nand_p, _ = self.gate_size("nand2")
-        tapers = [self.gate_size(f"taper{k}", True) for k in (1, 2, 3)]
-        sense = {"nmos": self.gate_size("sense_low", True), "pmos": self.gate_size("sense_high", True)}
+        arbiter_n, arbiter_p, _ = self.gate_size("arbiter")
+        intent_n, intent_p, _ = self.gate_size("intent")
+        go_n, go_p, _ = self.gate_size("go")
         relay = self.gate_size("relay", True)
+        drivers = {switch["index"]: self.driver_stages(switch) for switch in self.switches}
 
-        # A switch is busy while its driver means to close it or its gate is not yet seen off. The
-        # intent makes a late select edge wait for a driver still on its way on, and the sense
-        # inverters trip towards the closed side, low for an NMOS gate and high for a PMOS gate.
+        # A switch's gate is seen off through an inverter on that gate. The inverters trip near the middle of
+        # the rail, which for most switches lies on the conducting side of the off point, so the interlock
+        # also rests on the delay of the next go gate and taper; the dead-time rows measure that margin.
         for switch in self.switches:
             j = switch["index"]
+            sense = drivers[j][1]
             if switch["type"] == "nmos":
-                add(j, inverter(f"sense{j}", switch["gate"], f"off{j}", *sense["nmos"]))
+                add(j, inverter(f"sense{j}", switch["gate"], f"off{j}", *sense))
             else:
-                add(j, inverter(f"sense{j}", switch["gate"], f"seen{j}", *sense["pmos"]))
+                add(j, inverter(f"sense{j}", switch["gate"], f"seen{j}", *sense))
                 add(j, inverter(f"relay{j}", f"seen{j}", f"off{j}", *relay))
-            add(j, nand2(f"busy{j}", f"enb{j}", f"off{j}", f"busy{j}", nand_n, nand_p))
 
-        # one interlocked, tapered driver a switch
+        # The arbiters form one latch: a select is granted only while no other is, so two selects that
+        # rise together leave one grant. The intent inverter trips low so that a grant still being
+        # decided reaches no driver. The go gate also takes the select itself, so that a falling select
+        # opens its switch without waiting for the latch. Each kind of gate is kept together, which
+        # keeps the tracks of the nets that every driver reads short.
+        others = {i: [k for k in range(LEVELS + 1) if k != i] for i in drivers}
+        for i in drivers:
+            add(i, nand(f"go{i}", [f"s{i}", f"want{i}"] + [f"off{k}" for k in others[i]], f"gob{i}", go_n, go_p))
+        for i in drivers:
+            add(i, inverter(f"intent{i}", f"enb{i}", f"want{i}", intent_n, intent_p))
+
+        # tapered drivers
         for switch in self.switches:
             i = switch["index"]
-            others = [f"busy{k}" for k in range(LEVELS + 1) if k != i]
-            add(i, nor(f"free{i}", others, f"free{i}", nor_n, nor_p))
-            add(i, nand2(f"enable{i}", f"s{i}", f"free{i}", f"enb{i}", nand_n, nand_p))
-            stages = tapers if switch["type"] == "nmos" else tapers[1:]
-            net = f"enb{i}"
+            net = f"gob{i}"
+            stages = drivers[i][0]
             for stage, (n_width, p_width, fingers) in enumerate(stages, start=1):
-                last = stage == len(stages)
-                output = switch["gate"] if last else f"d{i}_{stage}"
+                output = switch["gate"] if stage == len(stages) else f"d{i}_{stage}"
                 add(i, inverter(f"taper{i}_{stage}", net, output, n_width, p_width, fingers))
                 net = output
+
+        for i in drivers:
+            add(i, nand(f"arbiter{i}", [f"s{i}"] + [f"enb{k}" for k in others[i]], f"enb{i}", arbiter_n, arbiter_p))
         return gates
 
     def cdl(self):
@@ -122,6 +152,17 @@ class Drv4:
                              f"m=1 w={spice_number(width)} l={spice_number(length)} ng=1")
         lines.append(".ENDS")
         return "\n".join(lines) + "\n"
+
+
+def stage_size(table, where, fingers):
+    check_keys(table, ["n", "p", "fingers"] if fingers else ["n", "p"], where)
+    count = number(table, "fingers", where) if fingers else 1
+    if fingers and count != int(count):
+        raise NetlistError(f"{where}: fingers must be a whole number, not {table['fingers']!r}")
+    widths = number(table, "n", where), number(table, "p", where)
+    if min(widths) < LEAST_FINGER:
+        raise NetlistError(f"{where}: a finger narrower than {LEAST_FINGER:g} um cannot be drawn")
+    return *widths, int(count)
 
 
 def gate_net(index, kind):

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the release 1 plan, held before design work, gave the findings R1 to R7 and P1 to P3, and a second reading of the plan and the specification added the cases S1 to S4. This table keeps each finding with the fix taken and the test or run that covers it. Where the part that carries the fix is not built yet, the entry says pending and names that part. Every run named here is part of ``signoff run signoff/ugstair.toml`` or ``make test``, except the kit's DRC of the test row ``seg_ugs_drv4``, which the cell's notes describe.
+The design review of the release 1 plan, held before design work, gave the findings R1 to R7 and P1 to P3, a second reading of the plan and the specification added the cases S1 to S4, and the review of the driver budget, the tank plates and the sequencer rules gave D1 to D3. This table keeps each finding with the fix taken and the test or run that covers it. Where the part that carries the fix is not built yet, the entry says pending and names that part. Every run named here is part of ``signoff run signoff/ugstair.toml`` or ``make test``, except the kit's DRC of the test row ``seg_ugs_drv4``, which the cell's notes describe.
 
 First review
 ------------
@@ -24,7 +24,7 @@ First review
      - Widths set from the resistance at Vds near 0 miss settling at ss, where a falling step starts in saturation.
      - high
      - Switch widths are set from transient steps at ss with the dead time in place.
-     - The switch quality study (``doc/studies/switch_quality.rst``) measures each switch type's effective resistance on transient steps into a level in both directions at tt and ss, beside its small-signal resistance, and ``tests/test_switch_quality.py`` rebuilds its tables. Pending: the switch-width sweep and the staircase settling row on ``ugs_out4``. The sizes of ``cells/ugs_drv4.toml`` are starting values.
+     - The switch quality study (``doc/studies/switch_quality.rst``) measures each switch type's effective resistance on transient steps into a level in both directions at tt and ss, beside its small-signal resistance, and ``tests/test_switch_quality.py`` rebuilds its tables. The switch-width sweep (``doc/studies/switch_widths.rst``) sets the sizes of ``cells/ugs_drv4.toml`` from the staircase bench at the step period at tt and ss, dead time included, and ``tests/test_switch_widths.py`` measures the chosen sizes again. Row drv4_settle on ``benches/staircase_drv4.sp`` measures the drawn cell at both corners. It is not met yet and stands in ``signoff/pending`` with its figures. Pending: the staircase settling row on ``ugs_out4``.
    * - R3
      - A swap of two selects leaves LVS and settled logic clean, so a fault on ``ugs_drv4`` alone is never caught.
      - high
@@ -39,7 +39,7 @@ First review
      - The gate-energy term of the scanned equation is one factor N short.
      - medium
      - E_gate = (C_0 + C_N + 2 sum C_1..N-1) V^2 from the drawn widths and taper.
-     - The energy model (``python3 -m model.energy``) prints the gate term for the drawn sizes. ``test_switch_gate_term_of_the_committed_sizes_by_hand``, ``test_driver_of_switch_zero_by_hand`` and ``test_gate_term_counts_the_middle_switches_twice`` in ``tests/test_model.py`` compare it with sums worked from the widths of ``cells/ugs_drv4.toml``. Pending: the energy bench of ``ugs_drv4``, which prints the model's figure beside its own.
+     - The energy model (``python3 -m model.energy``) prints the gate term for the drawn sizes. ``test_switch_gate_term_of_the_committed_sizes_by_hand``, ``test_driver_of_switch_zero_by_hand`` and ``test_gate_term_counts_the_middle_switches_twice`` in ``tests/test_model.py`` compare it with sums worked from the widths of ``tests/cases/drv4_sizes.toml``. The energy bench of ``ugs_drv4`` prints the model's figures for the drawn sizes (stretch rows drv4_energy_model and drv4_driver_model) beside its own, and ``doc/studies/switch_widths.rst`` compares the two.
    * - R6
      - With finite tanks the levels are not i VDDIO/N, so settling against that value fails even with ideal switches.
      - medium
@@ -59,7 +59,7 @@ First review
      - Switches 0 and N see the full rail, and the kit draws its pad-connected clamps at L = 0.6 um.
      - medium
      - Switches 0 and 4 are drawn at L = 0.6 um. Switches 1 to 3 keep the least length, a stated deviation.
-     - lvs of ``ugs_drv4`` holds the drawn lengths to ``cells/ugs_drv4.toml``. Pending: the width sweep at these lengths and the datasheet note.
+     - The switch-width sweep sizes at these lengths and refuses a start with other lengths (``test_switch_at_another_length_fails`` in ``tests/test_switch_widths.py``), and lvs of ``ugs_drv4`` holds the drawn lengths to ``cells/ugs_drv4.toml``. Pending: the datasheet note.
    * - P3
      - The kit's ``sg13g2_IOPadOut4mA`` netlist stalls shortly after its first input edge.
      - medium
@@ -91,10 +91,38 @@ Second reading
    * - S3
      - A c2p edge that meets a step can turn the code 1100 into 1010 and close switches 1 and 3 together when each driver waits only for its neighbour.
      - high
-     - Each driver of ``ugs_drv4`` waits until all four other switches are idle, which also holds while another driver means to close its switch. Each select of ``ugs_seq4`` will also need every higher stage clear.
+     - The drivers of ``ugs_drv4`` grant one select at a time through a latch of five arbiter gates, and a granted driver closes its switch only once the four other gates are seen off. Each select of ``ugs_seq4`` will also need every higher stage clear.
      - Rows drv4_interlock_overlap and drv4_interlock_order on ``benches/interlock.sp`` (s3 raised while s1 is still high). Pending: the sweep of c2p edges across every step instant in the dead-time bench of ``ugs_out4``.
    * - S4
      - Dead time read between 50 % gate crossings passes while both switches conduct, because a switch still conducts below its 50 % point.
      - medium
-     - Conduction is judged by each switch's gate-source voltage against 0.3 V at its level. The interlock sees each gate through an inverter that trips towards the closed side and counts a switch as busy while its driver means to close it.
+     - Conduction is judged by each switch's gate-source voltage against 0.3 V at its level. The interlock sees each gate through an inverter, and a switch's grant holds every other driver back while its driver means to close it.
      - Row drv4_dead_time on ``benches/deadtime_drv4.sp``. The sense points of switches 0 and 4 still lie on their conducting side, so their margin comes from the next driver's delay, which this row measures. A step whose switch never turns on fails the row's figure, and the run is void (``test_deadtime_switch_never_on`` in ``tests/test_bench_measures.py``). Pending: the dead_time row on ``ugs_out4``.
+
+Driver budget, tank plates and sequencer rules
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - A pulse that only just completes a sweep drains the top tank in a train, and after power-up the first rise at that width reaches 0.38 V.
+     - high
+     - min_pulse_width is the least c2p high and low time for which a train from tanks at 0 V keeps every peak above 80 % and every valley below 20 % of VDDIO, with the last step settled within 5 %, at both corners.
+     - Pending: the pulse bench on ``ugs_out4``, which needs ``ugs_seq4`` and ``ugs_tank``. The rule is in the pending list's entry for ``ugs_seq4``.
+   * - D2
+     - The gate swing of an opening switch kicks the floating pad by a few percent of a step, which uses up the settling budget if the pad is read before the next switch closes, and trips a literal reversal test at power-up.
+     - medium
+     - The miss of a step is read when its switch stops conducting, the pad's move during a dead time has its own row, and the power-up bench counts a reversal only beyond a quarter of VDDIO/N.
+     - Rows drv4_settle and drv4_float_move on ``benches/staircase_drv4.sp`` at both corners, with their stand-in cases in ``tests/test_bench_measures.py``. Both stand in ``signoff/pending``, because the ss run stalls and drv4_settle is missed at tt. Pending: the staircase bench on ``ugs_out4`` and the power_up row.
+   * - D3
+     - With S_0 = !s_1 a code such as 0100 gives two selects, and S_0 with S_4 joins iovdd to iovss.
+     - medium
+     - S_0 = !s_1 ... !s_N in ``ugs_seq4``, so every code gives one select. In ``ugs_drv4`` the arbiter latch grants one of two selects that rise at the same instant.
+     - Rows drv4_interlock_together and drv4_interlock_grant on ``benches/interlock.sp``, where s0 rises with s2 and then with s4. Pending: the sequencer's test of all 16 codes, which needs ``ugs_seq4``.

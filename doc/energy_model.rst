@@ -50,10 +50,11 @@ schematic writer, so it sees exactly the drawn devices. The gate capacitance of 
 W·(L·area + edge), with area and edge interpolated at its channel voltage from ``model/gate.toml``,
 which the switch quality study writes from the kit's models. A switch sits at its own level i/N.
 The logic devices of the drivers sit at their rails. D_i sums the gate capacitance on every net
-that swings once up and once down when switch i turns on and off: its taper stages, its own gate's
-sense inverter, its busy and off nets (and seen, for a PMOS) and the free nets of the four other switches, which rise
-when switch i goes idle and fall when the next switch turns on. The select inputs are charged by
-the sequencer and belong to E_sequencer, which is an input.
+that swings once up and once down when switch i turns on and off, which are the outputs of its own
+gates: its arbiter's grant (``enb``), its intent (``want``), its go gate (``gob``), its taper
+stages, and the sense nets of its own gate (``off``, and ``seen`` for a PMOS). No gate of another
+switch changes in a step between two levels. The select inputs are charged by the sequencer and
+belong to E_sequencer, which is an input.
 
 Command
 -------
@@ -73,16 +74,16 @@ For the present sizes of ugs_drv4, ``python3 -m model.energy`` gives at tt:
    ideal          13.61      0.2500
    ripple         3.141      0.0577
    settling           0      0.0000
-   gates          7.534      0.1384
-   drivers        21.63      0.3972
+   gates           10.6      0.1946
+   drivers        13.25      0.2433
    sequencer          0      0.0000
-   total          45.92      0.8433
+   total           40.6      0.7456
    switch       gate fF   driver fF  turns on
-   0              56.05       247.1         1
-   1              43.19       247.1         2
-   2              64.71       247.1         2
-   3              129.5       250.1         2
-   4              161.1       250.1         1
+   0              67.26       145.4         1
+   1              57.59       145.4         2
+   2              169.9       179.2         2
+   3              134.8       138.6         2
+   4              181.2       144.7         1
 
 and ``python3 -m model.energy --corner ss`` gives:
 
@@ -93,16 +94,16 @@ and ``python3 -m model.energy --corner ss`` gives:
    ideal          11.25      0.2500
    ripple         2.596      0.0577
    settling           0      0.0000
-   gates           5.92      0.1316
-   drivers        16.97      0.3772
+   gates           8.32      0.1849
+   drivers        10.39      0.2309
    sequencer          0      0.0000
-   total          36.74      0.8164
+   total          32.55      0.7234
    switch       gate fF   driver fF  turns on
-   0              53.14       234.7         1
-   1              40.76       234.7         2
-   2              61.32       234.7         2
-   3              123.2       237.6         2
-   4              154.1       237.6         1
+   0              63.77         138         1
+   1              54.34         138         2
+   2                161       170.1         2
+   3              128.4       131.4         2
+   4              173.3       137.2         1
 
 Checks
 ------
@@ -110,7 +111,7 @@ Checks
 ``tests/test_model.py`` holds the model to hand-worked points: the levels 4/13, 7/13 and 10/13
 after a fall and the share 4/13 for N = 4 and c = 3, 1/N for large tanks, the losses of every
 step adding up to the supply energy, a rail step and a tank step against the exponential, and the
-gate and driver capacitance of the present sizes against sums of their widths. It also runs the
+gate and driver capacitance of the test sizes (``tests/cases/drv4_sizes.toml``) against sums of their widths. It also runs the
 ideal-switch deck with 200 ohm switches, which leave 4% of each tank step and 9% of each rail
 step, and compares supply energy and levels with the model's residual figures. The ideal-switch
 proof (``doc/studies/ideal_switches.rst``) compares the model with ngspice for N = 2, 4 and 8.
@@ -122,5 +123,6 @@ The model counts gate capacitance only. Junction and wiring capacitance of the d
 current while a stage switches, leakage and the sequencer's own energy are left out, so its
 driver figure is a lower bound. For the first ugs_drv4 the section ugs_drv4 of the Ugstair
 architecture gives 53.7 pJ a cycle from iovdd for the drivers alone at tt, against the model's
-29.2 pJ for gates and drivers together. The switch resistances are an input, and the small-signal
+29.2 pJ for gates and drivers together at the first cell's sizes. The energy bench of ugs_drv4
+prints the model's figures for the drawn sizes beside its own (see "ugs_drv4", Results). The switch resistances are an input, and the small-signal
 resistance underestimates a falling step into an NMOS middle level (see "Switch quality").

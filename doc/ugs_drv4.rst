@@ -8,55 +8,15 @@ Circuit
 
 Switches 0, 1 and 2 are ``sg13_hv_nmos`` from the pad to iovss, t1 and t2. Switches 3 and 4 are ``sg13_hv_pmos`` in an NWell tied to iovdd, from the pad to t3 and iovdd. Switches 0 and 4 are drawn at L = 0.6 um like the kit's pad-connected clamps, and switches 1 to 3 at the least hv length.
 
-Each switch has its own driver, powered from iovdd and iovss. A four-input NOR watches the other four switches and is high only while none of them is busy. A NAND of that output and the switch's select feeds a tapered inverter chain (three stages for an NMOS gate, two for a PMOS gate). A switch therefore turns on only after every other switch is idle, and it turns off as soon as its select falls.
+Each switch has its own driver, powered from iovdd and iovss, in three parts: an arbiter gate that grants the select, a go gate that waits until every other switch is off, and a tapered inverter chain that drives the switch gate.
 
-A switch is busy while its driver's NAND is low, which marks that the driver means to close it, or while its gate is not yet seen off. The intent keeps a driver whose select rises late in a step from racing a driver that is still on its way on. The gate is seen through a skewed inverter that trips towards the closed side, low for an NMOS gate and high for a PMOS gate. The PMOS sense inverter pulls down weakly, so a second inverter relays it. The trip points of switches 0 and 4 still lie a little on their conducting side, because these switches have their sources on the rails, so for them the interlock also relies on the delay of the next driver. The dead-time bench measures the margin by conduction.
+The five arbiters are five-input NAND gates joined into one latch. The arbiter of switch i takes s_i and the outputs of the four other arbiters (``enb0`` to ``enb4``, low while granted), so a select is granted only while no other one is, and of two selects that rise at the same instant one is granted and the other waits. An inverter turns the grant into ``want_i``. It trips low, so that a grant still being decided between two arbiters reaches no go gate. The go gate of switch i is a six-input NAND of s_i, ``want_i`` and the ``off`` nets of the four other switches, and its output ``gob_i`` starts the taper: three stages for an NMOS gate and two for a PMOS gate. When s_i falls, the go gate opens the switch through the taper without waiting for the latch, and the grant is released at the same time, so the next arbiter's grant follows.
+
+A switch is seen off through an inverter on its own gate. The NMOS gates of switches 0 to 2 drive one inverter each (``off_i``). The PMOS gates of switches 3 and 4 drive an inverter with a strong pull-up, which trips towards the closed side, and a second inverter relays it. The trip points of the NMOS senses and of switch 4 lie on the conducting side of the switch's off point (a gate-source voltage of 0.3 V at its level), so for these switches the interlock relies on the delay of the next go gate and taper as well. The dead-time bench and the staircase bench measure the margin by conduction.
 
 The pad carries the kit's protection devices, drawn by the project: two ``dantenna`` diodes from iovss to the pad and two ``dpantenna`` diodes from the pad to iovdd, 27.78 by 1.26 um each. Every switch and each diode pair sits in its own guard ring, a ptap1 ring to iovss in the substrate or an ntap1 ring to iovdd in the NWell. The two driver rows carry their own ptap1 and ntap1 rails.
 
-The sizes are parameters of one file, ``cells/ugs_drv4.toml``. ``cells/ugs_drv4.py`` writes the schematic ``cells/ugs_drv4.cdl`` from it, and ``layout/ugs_drv4.py`` draws the layout from the same file and the rule table.
-
-.. list-table:: Switches
-   :header-rows: 1
-
-   * - Switch
-     - Device
-     - From the pad to
-     - W (um)
-     - L (um)
-     - Fingers
-   * - 0
-     - sg13_hv_nmos
-     - iovss
-     - 20
-     - 0.6
-     - 2
-   * - 1
-     - sg13_hv_nmos
-     - t1
-     - 24
-     - 0.45
-     - 4
-   * - 2
-     - sg13_hv_nmos
-     - t2
-     - 48
-     - 0.45
-     - 6
-   * - 3
-     - sg13_hv_pmos
-     - t3
-     - 96
-     - 0.4
-     - 12
-   * - 4
-     - sg13_hv_pmos
-     - iovdd
-     - 64
-     - 0.6
-     - 8
-
-These widths are starting values. Each is about twice the width that gives 167 ohm at tt by the switch-quality figures of the architecture (at L = 0.45 um for NMOS and 0.4 um for PMOS, scaled by length for switches 0 and 4), because on-resistance grows 1.5 to 2.0 times from tt to ss. The switch-width sweep sets them from transient steps at ss and is not run yet.
+The sizes are parameters of one file, ``cells/ugs_drv4.toml``, which the switch-width sweep writes (see "Switch widths", Chosen sizes, for the widths, lengths, fingers and driver stages). ``cells/ugs_drv4.py`` writes the schematic ``cells/ugs_drv4.cdl`` from it, and ``layout/ugs_drv4.py`` draws the layout from the same file and the rule table. The layout generator refuses sizes whose switches would reach the pad diodes, the slot's edge or the gate runs, and the netlist writer refuses fingers narrower than 0.5 um.
 
 Ports
 -----
@@ -97,7 +57,7 @@ The layout uses no kit cell or PCell. It is drawn with gdstk from ``tech/rules.t
 Results
 -------
 
-The figures below are from ``signoff run signoff/ugstair.toml`` on the extracted netlist, run on 2026-12-19 at 22:22 UTC (``build/signoff/ugstair/spec/values.csv``). Each row is one of the configuration's own rows on the benches in ``benches/``.
+The figures below are from ``signoff run signoff/ugstair.toml`` on the extracted netlist, run on 2026-12-20 at 04:18 UTC (``build/signoff/ugstair/spec/values.csv`` and the benches' run logs). Each row is one of the configuration's own rows on the benches in ``benches/``.
 
 .. list-table::
    :header-rows: 1
@@ -108,32 +68,64 @@ The figures below are from ``signoff run signoff/ugstair.toml`` on the extracted
      - ss
    * - drv4_level, largest gap between the pad and the selected level (of VDDIO/4)
      - at most 0.02
-     - 2.9e-5
-     - 2.7e-5
+     - 2.4e-5
+     - 4.2e-5
    * - drv4_sink, switch 0 with the pad held at iovdd (mA)
      - at least 4.0 at tt, 2.3 at ss
-     - 9.18
-     - 5.44
+     - 11.0
+     - 6.55
    * - drv4_source, switch 4 with the pad held at iovss (mA)
      - at least 4.0 at tt, 2.3 at ss
-     - 9.56
-     - 5.65
+     - 10.7
+     - 6.35
    * - drv4_interlock_overlap, switches 1 and 3 conducting together (ps)
      - at most 0
      - 0
      - 0
    * - drv4_interlock_order, switch 3 on after switch 1 off (ns)
      - at least 0
-     - 1.03
-     - 1.62
+     - 0.78
+     - 1.26
+   * - drv4_interlock_together, two or more switches conducting while s0 rises with s2 and with s4 (ps)
+     - at most 0
+     - 0
+     - 0
+   * - drv4_interlock_grant, switches conducting at the end of each of those two cases
+     - at least 1
+     - 1
+     - 1
    * - drv4_dead_time, least time with no switch conducting (ps)
      - at least 50
-     - 875
-     - 1377
+     - 467
+     - 809
+   * - drv4_settle, largest miss of the selected level when its switch stops conducting (of VDDIO/4)
+     - at most 0.05
+     - 0.0523
+     - stalled
+   * - drv4_float_move, largest move of the pad in a dead time (of VDDIO/4)
+     - at most 0.10
+     - 0.038
+     - stalled
+   * - drv4_driver_energy, iovdd energy a cycle with 1 fF (pJ)
+     - at most 16 at tt
+     - 42.5
+     - 33.9
+   * - drv4_energy_load, energy a cycle with 5 pF, iovdd and levels (pJ)
+     - none
+     - 56.2
+     - 45.4
+   * - drv4_peak_driver and drv4_peak_load, peak iovdd current with 1 fF and 5 pF (mA)
+     - none
+     - 4.15 and 6.70
+     - 2.42 and 3.61
+   * - drv4_energy_model and drv4_driver_model, the energy model for the drawn sizes with ideal levels (pJ)
+     - none
+     - 37.5 and 23.8
+     - 30.0 and 18.7
 
-drc, lvs, pex, lef, original and rebuilt pass in the same run. The kit's DRC deck runs without its antenna and density rules, which signoff leaves out for a single cell.
+drc, lvs, pex, lef, original and rebuilt pass in the same run, and the contact-spacing fault fails drc. The kit's DRC deck runs without its antenna and density rules, which signoff leaves out for a single cell.
 
-The dead time is long against the step: the least one takes about a third of the 2.5 ns step at tt and of the 3.75 ns step assumed at ss, and the pad floats during it. The interlock passes through up to nine gate delays, and the switch-width sweep has to size the drivers with this in view.
+Three rows are not met and stand in ``signoff/pending``. The staircase bench at ss stops with "timestep too small" at a dantenna diode's internal node about 1 ns after the pad leaves iovss, with the benches' maximum step of 500 ps, so drv4_settle and drv4_float_move have no ss figure. Runs of the same bench with ``--at max_step=200p`` and ``1n`` finish and miss drv4_settle at ss. The least dead time at tt is above the aim of 400 ps. The interlock, the go gates and the tapers take 0.47 to 0.9 ns of each 2.5 ns step at tt, and the wiring of the two driver rows slows every gate that drives a net read by all five drivers. The same wiring carries about 10 pJ of the driver energy, beside the 32.6 pJ that the schematic draws (see "Driver energy of ugs_drv4", Redesign).
 
 Abutment
 --------

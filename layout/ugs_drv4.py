@@ -308,8 +308,15 @@ def build(tech, slot, drv):
     for entry in switches[:3]:
         fingers = fingers_of(entry)
         device = switch(canvas, x, y_nmos, "nmos", entry["finger"], entry["l"], fingers)
-        inside = Box(device.active.x0 - 0.7, device.active.y0 - 0.7, device.active.x1 + 0.7, device.gate.y1 + 0.35)
-        outer, ring_metal = tap_ring(canvas, inside, "ptap", metal_sides=("top", "left", "right"))
+        # The bottom side keeps its own contacts, so that no part of a wide tie lies more than LU.d1 from one. It
+        # sits further down than the others to clear the metal below the device, and the level's source strip
+        # leaves through it.
+        inside = Box(device.active.x0 - 0.7, device.active.y0 - 1.7, device.active.x1 + 0.7, device.gate.y1 + 0.35)
+        gaps = {}
+        if entry["source"].startswith("t"):
+            strip = device.source_strips[0]
+            gaps["bottom"] = [(strip.x0, strip.x1)]
+        outer, ring_metal = tap_ring(canvas, inside, "ptap", metal_sides=("bottom", "top", "left", "right"), gaps=gaps)
         canvas.box("ThickGateOx", outer.grown(rule("TGO_a")))
         drawn[entry["index"]] = (device, outer, ring_metal)
         x = outer.x1 + ring_gap + (device.active.x0 - outer.x0)
@@ -341,8 +348,12 @@ def build(tech, slot, drv):
     # pad diodes to iovss, under the pad straps
     x_diode = 48.0
     length, width_diode = schematic.DIODE["l"], schematic.DIODE["w"]
-    diodes, _ = diode_pair(canvas, x_diode, (14.0, 16.5), "dantenna", length, width_diode)
+    diodes, n_diodes = diode_pair(canvas, x_diode, (14.0, 16.5), "dantenna", length, width_diode)
     sheet = (x_diode + 1.0, x_diode + length - 1.0)
+    nmos_end = max(outer.x1 for _, outer, _ in drawn.values())
+    if nmos_end + ring_gap > n_diodes.x0:
+        raise LayoutError(f"the NMOS switches reach x = {nmos_end:.2f} um, into the pad diodes' ring at "
+                          f"{n_diodes.x0:.2f} um")
 
     # PMOS switches and diodes under the iovdd bands
     y_pmos = 100.0
@@ -363,6 +374,10 @@ def build(tech, slot, drv):
         for xs in (top.x0 + 0.6, top.x1 - 0.6):
             via_stack(canvas, pad_box(canvas, xs, top.yc, "Via2"), "Metal1", "Metal3")
         x = outer.x1 + ring_gap + next_gap
+
+    pmos_end = max(outer.x1 for _, outer, _ in pmos.values())
+    if pmos_end + rule("NW_e1") + 0.1 > width:
+        raise LayoutError(f"the PMOS switches reach x = {pmos_end:.2f} um, beyond the slot's {width:g} um")
 
     device = pmos[4][0]
     for strip in device.source_strips:
@@ -392,8 +407,12 @@ def build(tech, slot, drv):
             raise LayoutError("a PMOS drain meets no pad strap")
 
     # gate trunks: the leftmost trunk takes the lowest run and the leftmost switch
-    for nets, targets, base_y in ((GATES[:3], [drawn[k] for k in (0, 1, 2)], 26.0),
-                                  (GATES[3:], [pmos[k] for k in (3, 4)], 121.0)):
+    runs = ((GATES[:3], [drawn[k] for k in (0, 1, 2)], 26.0), (GATES[3:], [pmos[k] for k in (3, 4)], 121.0))
+    for _, targets, base_y in runs:
+        top = max(outer.y1 for _, outer, _ in targets)
+        if top + rule("Mn_b") > base_y - via_half:
+            raise LayoutError(f"the switches reach y = {top:.2f} um, into the gate runs at {base_y:g} um")
+    for nets, targets, base_y in runs:
         for step, (net, (device, outer, _)) in enumerate(zip(nets, targets)):
             y_run = base_y + step * pitch * 1.5
             x_drop = min((strip.xc for strip in device.source_strips), key=lambda value: abs(value - device.gate.xc))

@@ -95,18 +95,9 @@ def node_loads(cell, table, corner):
 
 
 def driver_nets(cell, index):
-    """The nets that swing once up and once down each time switch index turns on and off.
-
-    These are the outputs of the switch's own gates, except its free net. The free net of every other
-    switch rises when this switch goes idle and falls when the next one turns on, so it is counted with
-    the switch that goes idle."""
-    nets = []
-    for owner, gates in cell.driver_gates.items():
-        for gate in gates:
-            free = gate.kind.startswith("nor")
-            if (owner == index) != free:
-                nets.append(gate.output)
-    return nets
+    """The nets that swing once up and once down each time switch index turns on and off: the outputs of its
+    own driver and interlock gates. No gate of another switch moves in a step between two levels."""
+    return [gate.output for gate in cell.driver_gates[index]]
 
 
 def driver_capacitances(cell, table, corner):

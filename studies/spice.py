@@ -11,6 +11,8 @@ MODELS = "libs.tech/ngspice/models"
 OSDI = "libs.tech/ngspice/osdi/psp103.osdi"
 # every figure a deck reports is one line "name = value" from a .control echo or print
 FIGURE = re.compile(r"^(\w+)\s+=\s+(\S+)\s*$")
+# a bench's .meas line may add the instant or the window it read, as the sign-off reads it
+MEASURE = re.compile(r"^(\w+)\s+=\s+(\S+)(?:\s+(?:at|from|to)=\s*\S+)*\s*$")
 RUN_SECONDS = 600
 
 
@@ -32,9 +34,11 @@ def model_lines(name, pdk_root=None):
     try:
         mos = kit_file(root, KIT, f"{MODELS}/cornerMOShv.lib")
         cap = kit_file(root, KIT, f"{MODELS}/cornerCAP.lib")
+        diode = kit_file(root, KIT, f"{MODELS}/cornerDIO.lib")
     except KitError as error:
         raise SpiceError(str(error)) from None
-    return [f".lib {mos} {settings['mos']}", f".lib {cap} {settings['cap']}", f".temp {settings['temp']}"]
+    return [f".lib {mos} {settings['mos']}", f".lib {cap} {settings['cap']}", f".lib {diode} {settings['dio']}",
+            f".temp {settings['temp']}"]
 
 
 def spiceinit(pdk_root=None):
@@ -46,7 +50,7 @@ def spiceinit(pdk_root=None):
     return f"set num_threads=1\nosdi '{osdi}'\n"
 
 
-def run(deck, folder, name="deck", pdk_root=None):
+def run(deck, folder, name="deck", pdk_root=None, measures=False):
     """Run one deck in batch mode in its own folder and return its figures by name.
 
     A non-zero exit, a figure that is not a finite number, or a repeated name fails."""
@@ -65,13 +69,13 @@ def run(deck, folder, name="deck", pdk_root=None):
     (folder / f"{name}.out").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise SpiceError(f"{name}: ngspice exited {result.returncode}, see {folder / (name + '.out')}")
-    return figures(result.stdout, name)
+    return figures(result.stdout, name, measures)
 
 
-def figures(text, name="deck"):
+def figures(text, name="deck", measures=False):
     found = {}
     for line in text.splitlines():
-        match = FIGURE.match(line.strip())
+        match = (MEASURE if measures else FIGURE).match(line.strip())
         if not match:
             continue
         key, value = match.groups()

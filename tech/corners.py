@@ -11,7 +11,7 @@ class CornerError(Exception):
 
 
 def read_corners(path=LIMITS):
-    """The specification's corners by name: model sections, temperature, VDDIO and the stated load."""
+    """The specification's corners by name: model sections, temperature, VDD, VDDIO and the stated load."""
     try:
         with open(path, "rb") as handle:
             entries = tomllib.load(handle).get("corner", [])
@@ -23,7 +23,8 @@ def read_corners(path=LIMITS):
     for entry in entries:
         name = entry.get("name")
         params = entry.get("params", {})
-        values = {"temp": entry.get("temp"), "vddio": params.get("vddio"), "cload": params.get("cload")}
+        values = {"temp": entry.get("temp"), "vdd": entry.get("vdd"), "vddio": params.get("vddio"),
+                  "cload": params.get("cload")}
         for key, value in values.items():
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
                     or (key != "temp" and value <= 0):
@@ -31,7 +32,9 @@ def read_corners(path=LIMITS):
         for key in ("process", "cap"):
             if not isinstance(entry.get(key), str):
                 raise CornerError(f"{path}: corner {name} has no {key}")
-        corners[name] = {"mos": f"mos_{entry['process']}", "cap": f"cap_{entry['cap']}", **values}
+        # the kit's diode corners are tt, ss and ff only
+        diode = entry["process"] if entry["process"] in ("ss", "ff") else "tt"
+        corners[name] = {"mos": f"mos_{entry['process']}", "cap": f"cap_{entry['cap']}", "dio": f"dio_{diode}", **values}
     return corners
 
 

@@ -23,9 +23,9 @@ def expect_failure(module, program, out, *args, words=()):
     return lines[0]
 
 
-def sizes_with(tmp_path, section, old, new):
-    """A copy of the committed sizes with one change inside one [section]."""
-    text = (ROOT / "cells" / "ugs_drv4.toml").read_text()
+def sizes_with(tmp_path, section, old, new, base=ROOT / "tests" / "cases" / "drv4_sizes.toml"):
+    """A copy of the test sizes with one change inside one [section]."""
+    text = base.read_text()
     start = text.index(f"[{section}]\n")
     end = text.find("\n[", start + 1)
     end = len(text) if end < 0 else end

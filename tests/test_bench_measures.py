@@ -1,3 +1,4 @@
+import math
 import re
 import subprocess
 from pathlib import Path
@@ -26,6 +27,15 @@ GATE_PROBE_FLOATS = r"singular matrix:  check node xdut\.(g0|g1|g2|gb3|gb4)\n"
 # The decks tell the corner by its VDDIO. The step period at ss stays 1.5 times the typical one
 # until ugs_seq4 is measured.
 STEP_PERIOD = {"tt": 2.5e-9, "ss": 3.75e-9}
+
+# The staircase decks select these levels from transition 0 on, and measure the steps that begin at
+# transitions 9 to 24.
+STAIRCASE = [0, 1, 2, 3, 4, 3, 2, 1]
+MEASURED = range(9, 25)
+FAST_RON = 10
+DRIVER_LOAD = 1e-15
+STEPS_PER_CYCLE = 8
+PAIR_HIGH = 10e-9
 
 
 def limit(figure, bound, corner=None):
@@ -108,6 +118,46 @@ def supplies(corner):
 
 def said(run):
     return run.stdout + run.stderr
+
+
+def corner_load(corner):
+    entry = [row for row in load_config(CONFIG)["corner"] if row["name"] == corner]
+    assert len(entry) == 1, f"{len(entry)} corners named {corner}"
+    return entry[0]["params"]["cload"]
+
+
+def staircase_level(transition):
+    return STAIRCASE[transition % len(STAIRCASE)]
+
+
+def conduction_time(corner, on_delay=300e-12, off_delay=100e-12):
+    return STEP_PERIOD[corner] + off_delay - on_delay
+
+
+def ron_for_miss(miss, corner="tt"):
+    """The switch resistance that leaves a full step short by miss when the switch stops conducting."""
+    return conduction_time(corner) / (corner_load(corner) * math.log(1 / miss))
+
+
+def offset_over_step(step, offset, corner="tt"):
+    # The window opens halfway through the step and closes halfway through the next, while a switch
+    # holds the pad, so the offset never lands in a dead time.
+    return {
+        "offset": number(offset),
+        "offset_from": number((step + 0.5) * STEP_PERIOD[corner]),
+        "offset_to": number((step + 1.5) * STEP_PERIOD[corner]),
+    }
+
+
+def kick_after(transition, move, corner="tt"):
+    # With the default delays the pad floats from 150 ps to 350 ps after the transition, and the
+    # kick falls inside that.
+    step = supplies(corner)["vddio"] / 4
+    return {
+        "kick_charge": number(move * step * corner_load(corner)),
+        "kick_at": number(transition * STEP_PERIOD[corner] + 200e-12),
+        "kick_width": "100p",
+    }
 
 
 # level
@@ -317,9 +367,262 @@ def test_drive_open_switches(tmp_path):
     assert abs(figures["source_ma"]) < 1e-3
 
 
+# interlock, two selects from idle
+
+def test_interlock_pairs_both_conduct(tmp_path):
+    figures, run = run_bench("interlock", IDEAL, tmp_path, max_step=FINE_STEP)
+    assert run.returncode == 0, run.stderr
+    each = PAIR_HIGH - 300e-12 + 100e-12
+    assert figures["together_ps"] == pytest.approx(2 * each * 1e12, abs=20)
+    assert figures["granted_first"] == 2 and figures["granted_second"] == 2
+    assert figures["granted"] == 2
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_interlock_pairs_exclusive(tmp_path, corner):
+    figures, run = run_bench("interlock", IDEAL, tmp_path, max_step=FINE_STEP, exclusive=1, **supplies(corner))
+    assert run.returncode == 0, run.stderr
+    assert figures["together_ps"] == 0
+    assert figures["granted_first"] == 1 and figures["granted_second"] == 1
+    assert figures["granted"] == 1
+    assert figures["overlap_ps"] == 0
+    assert figures["order_ns"] == pytest.approx(0.2, abs=0.01)
+
+
+@pytest.mark.parametrize("gap", [10e-12, -10e-12])
+def test_interlock_pairs_just_past_the_limit(tmp_path, gap):
+    # Switch 2 is released when s0 has been low for the release time, while switch 0 and switch 2
+    # both stop 300 ps after their selects fall.
+    assert limit("interlock.together_ps", "max") == 0
+    figures, _ = run_bench("interlock", IDEAL, tmp_path, max_step=FINE_STEP, exclusive=1, off_delay0="300p",
+                           off_delay2="300p", release=number(300e-12 + gap))
+    assert figures["together_ps"] == pytest.approx(max(0.0, -gap * 1e12), abs=2)
+    assert figures["granted"] == 1
+
+
+@pytest.mark.parametrize("never, first, second", [
+    (["on_delay2"], 1, 2),
+    (["on_delay4"], 2, 1),
+    (["on_delay0", "on_delay2"], 0, 1),
+    (["on_delay0", "on_delay4"], 1, 0),
+])
+def test_interlock_grant_is_the_smaller_count(tmp_path, never, first, second):
+    figures, _ = run_bench("interlock", IDEAL, tmp_path, max_step=FINE_STEP, **{name: NEVER for name in never})
+    assert figures["granted_first"] == first and figures["granted_second"] == second
+    assert figures["granted"] == min(first, second)
+    both = [first, second].count(2)
+    assert figures["together_ps"] == pytest.approx(both * (PAIR_HIGH - 200e-12) * 1e12, abs=20)
+
+
+def test_interlock_grant_neither_conducts(tmp_path):
+    # Switch 0 wins each pair and never turns on, which holds the other switch off as well.
+    figures, _ = run_bench("interlock", IDEAL, tmp_path, max_step=FINE_STEP, exclusive=1, on_delay0=NEVER)
+    assert figures["granted_first"] == 0 and figures["granted_second"] == 0
+    assert figures["granted"] == 0
+    assert figures["together_ps"] == 0
+
+
+# staircase
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_staircase_hand_calculation(tmp_path, corner):
+    figures, run = run_bench("staircase_drv4", IDEAL, tmp_path, max_step=FINE_STEP, ron=FAST_RON, ron2=330,
+                             **supplies(corner))
+    assert run.returncode == 0, run.stderr
+    miss = math.exp(-conduction_time(corner) / (330 * corner_load(corner)))
+    for step in MEASURED:
+        if staircase_level(step) == 2:
+            assert figures[f"miss{step}"] == pytest.approx(miss, rel=2e-3)
+        else:
+            assert figures[f"miss{step}"] < 1e-4
+    assert figures["settle_error"] == pytest.approx(miss, rel=2e-3)
+
+
+@pytest.mark.parametrize("margin", [-0.001, 0.001])
+def test_staircase_settle_just_past_the_limit(tmp_path, margin):
+    bound = limit("staircase_drv4.settle_error", "max")
+    figures, _ = run_bench("staircase_drv4", IDEAL, tmp_path, max_step=FINE_STEP, ron=FAST_RON,
+                           ron2=number(ron_for_miss(bound + margin)))
+    assert figures["settle_error"] == pytest.approx(bound + margin, abs=2e-4)
+
+
+@pytest.mark.parametrize("miss1, miss3", [(0.04, 0.02), (0.02, 0.04)])
+def test_staircase_larger_miss_is_picked(tmp_path, miss1, miss3):
+    figures, _ = run_bench("staircase_drv4", IDEAL, tmp_path, max_step=FINE_STEP, ron=FAST_RON,
+                           ron1=number(ron_for_miss(miss1)), ron3=number(ron_for_miss(miss3)))
+    for step in MEASURED:
+        expected = {1: miss1, 3: miss3}.get(staircase_level(step), 0.0)
+        assert figures[f"miss{step}"] == pytest.approx(expected, abs=2e-4)
+    assert figures["settle_error"] == pytest.approx(max(miss1, miss3), abs=2e-4)
+
+
+@pytest.mark.parametrize("step", MEASURED)
+def test_staircase_worst_step_is_picked(tmp_path, step):
+    figures, _ = run_bench("staircase_drv4", IDEAL, tmp_path, max_step=FINE_STEP, ron=FAST_RON,
+                           **offset_over_step(step, 0.08))
+    assert figures[f"miss{step}"] == pytest.approx(0.08, abs=1e-4)
+    assert all(figures[f"miss{other}"] < 1e-4 for other in MEASURED if other != step)
+    assert figures["settle_error"] == pytest.approx(0.08, abs=1e-4)
+    assert figures["float_move"] < 1e-3
+
+
+@pytest.mark.parametrize("switch", [1, 2, 3, 4])
+def test_staircase_switch_never_on(tmp_path, switch):
+    figures, _ = run_bench("staircase_drv4", IDEAL, tmp_path, max_step=FINE_STEP, **{f"on_delay{switch}": NEVER})
+    assert figures["settle_error"] is None
+    assert figures["float_move"] is None
+    assert figures["dead_ps"] is None
+
+
+def test_staircase_switch_never_stops(tmp_path):
+    # Switch 0 is on from the start, so an off delay past the run keeps it conducting throughout.
+    figures, _ = run_bench("staircase_drv4", IDEAL, tmp_path, max_step=FINE_STEP, off_delay0=NEVER)
+    assert figures["miss16"] is None and figures["miss24"] is None
+    assert figures["settle_error"] is None
+    assert figures["float_move"] is None
+    assert figures["dead_ps"] is None
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_staircase_steps_at_the_step_period(tmp_path, corner):
+    delays = gate_delays([300e-12] * 8)
+    figures, run = run_bench("staircase_drv4", IDEAL, tmp_path, max_step=FINE_STEP, **delays, **supplies(corner))
+    assert run.returncode == 0, run.stderr
+    period = STEP_PERIOD[corner]
+    for transition in MEASURED:
+        before, after = staircase_level(transition - 1), staircase_level(transition)
+        select_edge = transition * period + EDGE / 2
+        assert figures[f"off{transition}"] == pytest.approx(select_edge + float(delays[f"off_delay{before}"]), abs=3e-12)
+        assert figures[f"on{transition}"] == pytest.approx(select_edge + float(delays[f"on_delay{after}"]), abs=3e-12)
+    assert figures["dead_ps"] == pytest.approx(300, abs=10)
+
+
+@pytest.mark.parametrize("position", range(1, 9))
+def test_staircase_least_dead_time_is_picked(tmp_path, position):
+    delays = gate_delays(dead_times_with(position, 40e-12))
+    figures, _ = run_bench("staircase_drv4", IDEAL, tmp_path, max_step=FINE_STEP, **delays)
+    for transition in MEASURED:
+        expected = 40 if (transition - 1) % 8 + 1 == position else 300
+        assert figures[f"dead{transition}_ps"] == pytest.approx(expected, abs=10)
+    assert figures["dead_ps"] == pytest.approx(40, abs=10)
+
+
+def test_staircase_stalled_transient_fails_the_run(tmp_path):
+    figures, run = run_bench("staircase_drv4", IDEAL, tmp_path, stall_at="40n")
+    assert run.returncode != 0
+    assert re.search(r'Timestep too small; time = 4e-08.*trouble with node "xdut\.stall"', said(run))
+    assert "settle_error" not in figures and "float_move" not in figures
+
+
+def test_staircase_without_gates(tmp_path):
+    figures, run = run_bench("staircase_drv4", STUCK, tmp_path)
+    assert run.returncode != 0
+    assert re.search(GATE_PROBE_FLOATS, said(run))
+    assert figures.get("settle_error") is None and figures.get("float_move") is None
+
+
+# floating pad
+
+@pytest.mark.parametrize("ron", [FAST_RON, 330])
+def test_float_move_without_kick(tmp_path, ron):
+    figures, run = run_bench("staircase_drv4", IDEAL, tmp_path, max_step=FINE_STEP, ron=ron)
+    assert run.returncode == 0, run.stderr
+    assert 0 <= figures["float_move"] < 1e-3
+
+
+@pytest.mark.parametrize("margin", [-0.001, 0.001])
+def test_float_move_just_past_the_limit(tmp_path, margin):
+    bound = limit("staircase_drv4.float_move", "max")
+    figures, _ = run_bench("staircase_drv4", IDEAL, tmp_path, max_step=FINE_STEP, ron=FAST_RON,
+                           **kick_after(12, bound + margin))
+    assert figures["float12"] == pytest.approx(bound + margin, abs=1e-4)
+    assert figures["float_move"] == pytest.approx(bound + margin, abs=1e-4)
+
+
+@pytest.mark.parametrize("transition", [9, 12, 13, 16, 20, 24])
+def test_float_move_largest_dead_time_is_picked(tmp_path, transition):
+    figures, _ = run_bench("staircase_drv4", IDEAL, tmp_path, max_step=FINE_STEP, ron=FAST_RON,
+                           **kick_after(transition, 0.06))
+    assert figures[f"float{transition}"] == pytest.approx(0.06, abs=1e-4)
+    assert all(figures[f"float{other}"] < 1e-4 for other in MEASURED if other != transition)
+    assert figures["float_move"] == pytest.approx(0.06, abs=1e-4)
+
+
+def test_float_move_kick_down(tmp_path):
+    figures, _ = run_bench("staircase_drv4", IDEAL, tmp_path, max_step=FINE_STEP, ron=FAST_RON,
+                           **kick_after(21, -0.06))
+    assert figures["float_move"] == pytest.approx(0.06, abs=1e-4)
+
+
+@pytest.mark.parametrize("transition", [8, 25])
+def test_float_move_outside_the_measured_cycles(tmp_path, transition):
+    figures, _ = run_bench("staircase_drv4", IDEAL, tmp_path, max_step=FINE_STEP, ron=FAST_RON,
+                           **kick_after(transition, 0.5))
+    assert figures["float_move"] < 1e-4
+
+
+def test_float_move_at_the_slow_corner(tmp_path):
+    figures, run = run_bench("staircase_drv4", IDEAL, tmp_path, max_step=FINE_STEP, ron=FAST_RON,
+                             **kick_after(18, 0.06, "ss"), **supplies("ss"))
+    assert run.returncode == 0, run.stderr
+    assert figures["float18"] == pytest.approx(0.06, abs=1e-4)
+    assert figures["float_move"] == pytest.approx(0.06, abs=1e-4)
+
+
+# energy
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_energy_hand_calculation(tmp_path, corner):
+    figures, run = run_bench("energy_drv4", IDEAL, tmp_path, max_step=FINE_STEP, ron=FAST_RON, **supplies(corner))
+    assert run.returncode == 0, run.stderr
+    vddio = supplies(corner)["vddio"]
+    assert figures["load_pj"] == pytest.approx(corner_load(corner) * vddio**2 / 4 * 1e12, rel=1e-3)
+    assert figures["driver_pj"] == pytest.approx(DRIVER_LOAD * vddio**2 / 4 * 1e12, rel=1e-2)
+    assert abs(figures["levels_pj"]) < 1e-3
+
+
+@pytest.mark.parametrize("current, width", [(1e-3, 500e-12), (3e-3, 200e-12)])
+def test_energy_known_supply_charge(tmp_path, current, width):
+    # The switches stay open, so the injected charge is all that iovdd delivers.
+    figures, run = run_bench("energy_drv4", IDEAL, tmp_path, max_step=FINE_STEP, ron="1e12",
+                             supply_current=number(current), supply_width=number(width))
+    assert run.returncode == 0, run.stderr
+    energy = STEPS_PER_CYCLE * current * width * supplies("tt")["vddio"] * 1e12
+    assert figures["driver_pj"] == pytest.approx(energy, rel=1e-4)
+    assert figures["load_pj"] == pytest.approx(energy, rel=1e-4)
+    assert figures["peak_driver_ma"] == pytest.approx(current * 1e3, rel=1e-4)
+    assert figures["peak_load_ma"] == pytest.approx(current * 1e3, rel=1e-4)
+
+
+def test_energy_supply_charge_adds_to_the_load(tmp_path):
+    figures, _ = run_bench("energy_drv4", IDEAL, tmp_path, max_step=FINE_STEP, ron=FAST_RON,
+                           supply_current="1m", supply_width="500p")
+    vddio = supplies("tt")["vddio"]
+    injected = STEPS_PER_CYCLE * 1e-3 * 500e-12 * vddio * 1e12
+    assert figures["load_pj"] == pytest.approx(corner_load("tt") * vddio**2 / 4 * 1e12 + injected, rel=1e-3)
+    assert figures["driver_pj"] == pytest.approx(DRIVER_LOAD * vddio**2 / 4 * 1e12 + injected, rel=1e-3)
+
+
+@pytest.mark.parametrize("share", [0.99, 1.01])
+def test_energy_driver_just_past_the_limit(tmp_path, share):
+    bound = limit("energy_drv4.driver_pj", "max", "tt")
+    width = 500e-12
+    current = bound * share * 1e-12 / (STEPS_PER_CYCLE * width * supplies("tt")["vddio"])
+    figures, _ = run_bench("energy_drv4", IDEAL, tmp_path, max_step=FINE_STEP, ron="1e12",
+                           supply_current=number(current), supply_width=number(width))
+    assert figures["driver_pj"] == pytest.approx(bound * share, rel=1e-4)
+
+
+def test_energy_stalled_transient_fails_the_run(tmp_path):
+    figures, run = run_bench("energy_drv4", IDEAL, tmp_path, stall_at="40n")
+    assert run.returncode != 0
+    assert re.search(r'Timestep too small; time = 4e-08.*trouble with node "x\w+\.stall"', said(run))
+    assert "driver_pj" not in figures and "load_pj" not in figures
+
+
 # a netlist that does not fit the benches
 
-@pytest.mark.parametrize("bench", ["level", "interlock", "deadtime_drv4", "drive_drv4"])
+@pytest.mark.parametrize("bench", ["level", "interlock", "deadtime_drv4", "drive_drv4", "staircase_drv4", "energy_drv4"])
 def test_port_missing_fails_the_run(tmp_path, bench):
     figures, run = run_bench(bench, PORT_MISSING, tmp_path)
     assert run.returncode != 0

@@ -5,18 +5,20 @@ from tech.corners import CornerError, corner, read_corners
 
 def test_corners_of_the_specification():
     assert read_corners() == {
-        "tt": {"mos": "mos_tt", "cap": "cap_typ", "temp": 25, "vddio": 3.3, "cload": 5e-12},
-        "ss": {"mos": "mos_ss", "cap": "cap_wcs", "temp": 125, "vddio": 3.0, "cload": 5e-12},
+        "tt": {"mos": "mos_tt", "cap": "cap_typ", "dio": "dio_tt", "temp": 25, "vdd": 1.2, "vddio": 3.3, "cload": 5e-12},
+        "ss": {"mos": "mos_ss", "cap": "cap_wcs", "dio": "dio_ss", "temp": 125, "vdd": 1.08, "vddio": 3.0,
+               "cload": 5e-12},
     }
 
 
-CORNER = '[[corner]]\nname = "tt"\nprocess = "tt"\ntemp = 25\ncap = "typ"\nparams = {vddio = 3.3, cload = 5e-12}\n'
+CORNER = '[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\ncap = "typ"\nparams = {vddio = 3.3, cload = 5e-12}\n'
 
 
 @pytest.mark.parametrize("old, new, words", [
     ("vddio = 3.3, ", "", "corner tt has no vddio"),
     ("vddio = 3.3", "vddio = 0.0", "corner tt has no vddio"),
     ("temp = 25", 'temp = "warm"', "corner tt has no temp"),
+    ("vdd = 1.2\n", "", "corner tt has no vdd"),
     ('cap = "typ"\n', "", "corner tt has no cap"),
     ("[[corner]]", "[[corner]", "not TOML"),
 ])

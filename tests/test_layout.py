@@ -417,26 +417,60 @@ def test_garbled_padring_fails(tmp_path, out_dir):
 
 
 def test_odd_finger_count_fails(tmp_path, out_dir):
-    sizes = sizes_with(tmp_path, "switch.0", "w = 20.0\n", "w = 30.0\n")
-    expect_failure(out_dir, "--sizes", str(sizes), words=["switch 0", "no even number", "10.0 um fingers"])
+    sizes = sizes_with(tmp_path, "switch.0", "w = 16.0\n", "w = 12.0\n")
+    expect_failure(out_dir, "--sizes", str(sizes), words=["switch 0", "no even number", "4.0 um fingers"])
 
 
 def test_width_of_part_of_a_finger_fails(tmp_path, out_dir):
-    sizes = sizes_with(tmp_path, "switch.0", "w = 20.0\n", "w = 25.0\n")
-    expect_failure(out_dir, "--sizes", str(sizes), words=["switch 0", "w = 25.0", "no even number", "10.0 um fingers"])
+    sizes = sizes_with(tmp_path, "switch.0", "w = 16.0\n", "w = 18.0\n")
+    expect_failure(out_dir, "--sizes", str(sizes), words=["switch 0", "w = 18.0", "no even number", "4.0 um fingers"])
 
 
 def test_widest_driver_row_that_fits(tmp_path, out_dir):
-    sizes = sizes_with(tmp_path, "gate.taper3", "fingers = 8\n", "fingers = 9\n")
+    sizes = sizes_with(tmp_path, "driver.2", "fingers = 4}", "fingers = 34}")
     result = run_module("layout.ugs_drv4", "--sizes", str(sizes), "--out", str(out_dir / "ugs_drv4.gds"))
     assert result.returncode == 0, result.stderr
 
 
 def test_driver_row_overflow_fails(tmp_path, out_dir):
-    sizes = sizes_with(tmp_path, "gate.taper3", "fingers = 8\n", "fingers = 10\n")
-    expect_failure(out_dir, "--sizes", str(sizes), words=["a driver row needs 69.94 um", "more than the 67.51 um free"])
+    sizes = sizes_with(tmp_path, "driver.2", "fingers = 4}", "fingers = 35}")
+    expect_failure(out_dir, "--sizes", str(sizes), words=["a driver row needs 68.08 um", "more than the 67.51 um free"])
 
 
 def test_unknown_size_parameter_fails(tmp_path, out_dir):
     sizes = sizes_with(tmp_path, "switch.0", "[switch.0]\n", "[switch.0]\nwide = 3\n")
     expect_failure(out_dir, "--sizes", str(sizes), words=["switch.0", "unknown parameter wide"])
+
+
+@pytest.mark.parametrize("fingers, words", [(20, None), (22, ["the NMOS switches reach x = 46.95 um",
+                                                               "into the pad diodes' ring at 47.00 um"])])
+def test_nmos_switches_stop_short_of_the_pad_diodes(tmp_path, out_dir, fingers, words):
+    sizes = sizes_with(tmp_path, "switch.2", "w = 120.0\n", f"w = {fingers * 6.0}\n")
+    if words is None:
+        result = run_module("layout.ugs_drv4", "--sizes", str(sizes), "--out", str(out_dir / "ugs_drv4.gds"))
+        assert result.returncode == 0, result.stderr
+    else:
+        expect_failure(out_dir, "--sizes", str(sizes), words=words)
+
+
+@pytest.mark.parametrize("fingers, words", [(20, None), (22, ["the PMOS switches reach x = 80.20 um",
+                                                               "beyond the slot's 80 um"])])
+def test_pmos_switches_stay_in_the_slot(tmp_path, out_dir, fingers, words):
+    sizes = sizes_with(tmp_path, "switch.3", "w = 90.0\n", f"w = {fingers * 7.5}\n")
+    if words is None:
+        result = run_module("layout.ugs_drv4", "--sizes", str(sizes), "--out", str(out_dir / "ugs_drv4.gds"))
+        assert result.returncode == 0, result.stderr
+    else:
+        expect_failure(out_dir, "--sizes", str(sizes), words=words)
+
+
+@pytest.mark.parametrize("finger, words", [(12.4, None), (12.5, ["the switches reach y = 25.73 um",
+                                                                 "into the gate runs at 26 um"])])
+def test_nmos_switches_stay_below_the_gate_runs(tmp_path, out_dir, finger, words):
+    sizes = sizes_with(tmp_path, "switch.2", "w = 120.0\nl = 0.45\nfinger = 6.0\n",
+                       f"w = {12 * finger:g}\nl = 0.45\nfinger = {finger}\n")
+    if words is None:
+        result = run_module("layout.ugs_drv4", "--sizes", str(sizes), "--out", str(out_dir / "ugs_drv4.gds"))
+        assert result.returncode == 0, result.stderr
+    else:
+        expect_failure(out_dir, "--sizes", str(sizes), words=words)

@@ -12,6 +12,7 @@ from support import ROOT, sizes_with
 CASES = ROOT / "tests" / "cases"
 ROUND_TABLE = CASES / "gate_table.toml"
 SIZES = ROOT / "cells" / "ugs_drv4.toml"
+CASE_SIZES = CASES / "drv4_sizes.toml"
 
 
 # charge sharing, hand-worked at N = 4 and c = 3
@@ -95,27 +96,27 @@ def test_one_level_with_residual_by_hand():
 
 # gate term from the drawn sizes
 
-def test_switch_gate_term_of_the_committed_sizes_by_hand():
+def test_switch_gate_term_of_the_test_sizes_by_hand():
     table = read_table(ROUND_TABLE)
-    cell = load_cell(SIZES)
+    cell = load_cell(CASE_SIZES)
     # nmos fF/um = L * area + edge, area and edge read off the round table at 0, 0.25 and 0.5
-    c0 = 20.0 * (0.6 * 5.0 + 0.4)
-    c1 = 24.0 * (0.45 * 4.5 + 0.35)
-    c2 = 48.0 * (0.45 * 4.0 + 0.3)
+    c0 = 16.0 * (0.6 * 5.0 + 0.4)
+    c1 = 30.0 * (0.45 * 4.5 + 0.35)
+    c2 = 120.0 * (0.45 * 4.0 + 0.3)
     # pmos at 0.75 and 1
-    c3 = 96.0 * (0.4 * 4.0 + 0.35)
+    c3 = 90.0 * (0.4 * 4.0 + 0.35)
     c4 = 64.0 * (0.6 * 5.0 + 0.4)
     assert switch_capacitances(cell, table, "tt") == pytest.approx([c0, c1, c2, c3, c4], rel=1e-9)
     assert gate_term(switch_capacitances(cell, table, "tt")) == pytest.approx(c0 + c4 + 2 * (c1 + c2 + c3), rel=1e-9)
 
 
 def test_driver_of_switch_zero_by_hand():
-    # nmos widths on the nets of switch 0: enb0 2 + 3, d0_1 6, d0_2 16, g0 4, off0 3, busy0 4 x 1.5, free1..4 4 x 3
-    # pmos widths: enb0 3 + 3, d0_1 9, d0_2 24, g0 1, off0 3, busy0 4 x 3, free1..4 4 x 3
+    # nmos widths on the nets of switch 0: off0 4 x 0.6, enb0 5 x 0.5, want0 0.6, gob0 0.5, d0_1 1, d0_2 3, g0 0.5
+    # pmos widths: off0 4 x 0.5, enb0 5 x 0.5, want0 0.5, gob0 1, d0_1 2, d0_2 6, g0 1.5
     table = read_table(ROUND_TABLE)
-    nmos = 52.0 * (0.45 * 5.0 + 0.4)
-    pmos = 67.0 * (0.45 * 5.0 + 0.4)
-    drivers = driver_capacitances(load_cell(SIZES), table, "tt")
+    nmos = 10.5 * (0.45 * 5.0 + 0.4)
+    pmos = 15.5 * (0.45 * 5.0 + 0.4)
+    drivers = driver_capacitances(load_cell(CASE_SIZES), table, "tt")
     assert drivers[0] == pytest.approx(nmos + pmos, rel=1e-9)
 
 
@@ -192,7 +193,7 @@ def test_negative_capacitance_fails():
 
 
 def test_missing_parameter_in_sizes_fails(tmp_path):
-    path = sizes_with(tmp_path, "switch.2", "w = 48.0\n", "")
+    path = sizes_with(tmp_path, "switch.2", "w = 120.0\n", "")
     with pytest.raises(ModelError, match="switch.2: missing parameter w"):
         load_cell(path)
 

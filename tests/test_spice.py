@@ -8,6 +8,12 @@ def test_figures_are_read_by_name():
     assert figures(text) == {"r": 372.8, "c": 1.5e-14}
 
 
+def test_measures_are_read_with_their_window():
+    text = ("q                   =  -5.9e-14 from=  0.0e+00 to=  1.0e-09\npeak = 2.4e+00 at=  5.1e-08\n"
+            "r = 372.8\nspan = 1 below= 2\n")
+    assert figures(text, measures=True) == {"q": -5.9e-14, "peak": 2.4, "r": 372.8}
+
+
 @pytest.mark.parametrize("text, words", [("r = failed\n", "r reads 'failed'"), ("r = nan\n", "r reads 'nan'"),
                                          ("r = 1\nr = 2\n", "r printed twice")])
 def test_garbled_or_repeated_figure_fails(text, words):
