@@ -39,11 +39,11 @@ showed to be several times the gate load on the nets that every driver reads. Th
 therefore adds one capacitor to iovss on every driver net, by the net's kind, from a table in
 the study: 8 fF on a net inside a row (``d``, ``seen``), 15 fF on ``want``, 20 fF on ``gob``,
 30 fF on a net that every driver reads (``enb``, ``off``), and 60 fF and 42 fF on the NMOS and
-PMOS switch gate nets, which run down to the switches. The values are the rounded sums of the
-capacitances on such nets in the netlist that ``signoff extract signoff/ugstair.toml`` wrote for
-the layout of the present gate order, which ranged from 11 to 17 fF on ``want``, 19 to 21 fF
-on ``gob``, 27 to 34 fF on ``enb`` and ``off``, 52 to 66 fF on ``g`` and 41 to 43 fF on ``gb``.
-Coupling to neighbouring tracks is counted as a load to iovss, so a net whose neighbour swings
+PMOS switch gate nets, which run down to the switches. The values were rounded from the sums of
+the capacitances on such nets in the netlist that ``signoff extract signoff/ugstair.toml`` wrote
+for an earlier layout of the same gate order. For the committed layout the same sums range from
+7 to 12 fF on ``d`` and ``seen``, 11 to 19 fF on ``want``, 17 to 22 fF on ``gob``, 27 to 31 fF
+on ``enb`` and ``off``, 57 to 65 fF on ``g`` and 44 to 47 fF on ``gb``. Coupling to neighbouring tracks is counted as a load to iovss, so a net whose neighbour swings
 the other way is loaded more than the table gives.
 
 The chosen sizes are measured again with ``energy_drv4`` at ss and with the selects stepped at
