@@ -4,6 +4,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "ugstair.limits.toml"
+CONFIG = ROOT / "signoff" / "ugstair.toml"
 
 
 class CornerError(Exception):
@@ -43,3 +44,19 @@ def corner(name, path=LIMITS):
     if name not in corners:
         raise CornerError(f"{path}: no corner {name!r}")
     return corners[name]
+
+
+def read_config(path=CONFIG):
+    """A sign-off configuration with its included files added in."""
+    try:
+        with open(path, "rb") as handle:
+            config = tomllib.load(handle)
+    except FileNotFoundError:
+        raise CornerError(f"{path}: no such file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CornerError(f"{path}: not TOML ({error})") from None
+    included = config.pop("include", [])
+    for other in [included] if isinstance(included, str) else included:
+        for key, value in read_config(ROOT / other).items():
+            config[key] = config.get(key, []) + value if isinstance(value, list) else config.get(key, value)
+    return config

@@ -1,7 +1,8 @@
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
+
+from tech.corners import read_config
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -38,13 +39,4 @@ def sizes_with(tmp_path, section, old, new, base=ROOT / "tests" / "cases" / "drv
 
 def load_config(path):
     """A signoff configuration with its included files added in."""
-    with open(path, "rb") as handle:
-        config = tomllib.load(handle)
-    included = config.pop("include", [])
-    for other in [included] if isinstance(included, str) else included:
-        for key, value in load_config(ROOT / other).items():
-            if isinstance(value, list):
-                config[key] = config.get(key, []) + value
-            else:
-                config.setdefault(key, value)
-    return config
+    return read_config(path)

@@ -1,6 +1,6 @@
 import pytest
 
-from tech.corners import CornerError, corner, read_corners
+from tech.corners import CornerError, corner, read_config, read_corners
 
 
 def test_corners_of_the_specification():
@@ -37,3 +37,18 @@ def test_missing_file_and_unknown_corner_fail(tmp_path):
     assert corner("tt", path)["vddio"] == 3.3
     with pytest.raises(CornerError, match="no corner 'ss'"):
         corner("ss", path)
+
+
+def test_configuration_takes_its_included_files(tmp_path):
+    config = read_config()
+    assert config["name"] == "ugstair" and config["kind"] == "cells"
+    assert {row["name"] for row in config["spec"]} >= {"drv4_settle", "staircase_settle"}
+
+
+def test_missing_or_garbled_configuration_fails(tmp_path):
+    with pytest.raises(CornerError, match="no such file"):
+        read_config(tmp_path / "none.toml")
+    path = tmp_path / "config.toml"
+    path.write_text('name = "x"\n[[spec]\n')
+    with pytest.raises(CornerError, match="not TOML"):
+        read_config(path)

@@ -442,26 +442,27 @@ def test_unknown_size_parameter_fails(tmp_path, out_dir):
     expect_failure(out_dir, "--sizes", str(sizes), words=["switch.0", "unknown parameter wide"])
 
 
-@pytest.mark.parametrize("fingers, words", [(20, None), (22, ["the NMOS switches reach x = 46.95 um",
-                                                               "into the pad diodes' ring at 47.00 um"])])
-def test_nmos_switches_stop_short_of_the_pad_diodes(tmp_path, out_dir, fingers, words):
-    sizes = sizes_with(tmp_path, "switch.2", "w = 120.0\n", f"w = {fingers * 6.0}\n")
+def draws_or_fails(out_dir, sizes, words):
+    """The layout of sizes is drawn when words is None, and otherwise refused with a message holding them."""
     if words is None:
         result = run_module("layout.ugs_drv4", "--sizes", str(sizes), "--out", str(out_dir / "ugs_drv4.gds"))
         assert result.returncode == 0, result.stderr
     else:
         expect_failure(out_dir, "--sizes", str(sizes), words=words)
+
+
+@pytest.mark.parametrize("fingers, words", [(20, None), (22, ["the NMOS switches reach x = 46.95 um",
+                                                               "into the pad diodes' ring at 47.00 um"])])
+def test_nmos_switches_stop_short_of_the_pad_diodes(tmp_path, out_dir, fingers, words):
+    sizes = sizes_with(tmp_path, "switch.2", "w = 120.0\n", f"w = {fingers * 6.0}\n")
+    draws_or_fails(out_dir, sizes, words)
 
 
 @pytest.mark.parametrize("fingers, words", [(20, None), (22, ["the PMOS switches reach x = 80.20 um",
                                                                "beyond the slot's 80 um"])])
 def test_pmos_switches_stay_in_the_slot(tmp_path, out_dir, fingers, words):
     sizes = sizes_with(tmp_path, "switch.3", "w = 90.0\n", f"w = {fingers * 7.5}\n")
-    if words is None:
-        result = run_module("layout.ugs_drv4", "--sizes", str(sizes), "--out", str(out_dir / "ugs_drv4.gds"))
-        assert result.returncode == 0, result.stderr
-    else:
-        expect_failure(out_dir, "--sizes", str(sizes), words=words)
+    draws_or_fails(out_dir, sizes, words)
 
 
 @pytest.mark.parametrize("finger, words", [(12.4, None), (12.5, ["the switches reach y = 25.73 um",
@@ -469,8 +470,4 @@ def test_pmos_switches_stay_in_the_slot(tmp_path, out_dir, fingers, words):
 def test_nmos_switches_stay_below_the_gate_runs(tmp_path, out_dir, finger, words):
     sizes = sizes_with(tmp_path, "switch.2", "w = 120.0\nl = 0.45\nfinger = 6.0\n",
                        f"w = {12 * finger:g}\nl = 0.45\nfinger = {finger}\n")
-    if words is None:
-        result = run_module("layout.ugs_drv4", "--sizes", str(sizes), "--out", str(out_dir / "ugs_drv4.gds"))
-        assert result.returncode == 0, result.stderr
-    else:
-        expect_failure(out_dir, "--sizes", str(sizes), words=words)
+    draws_or_fails(out_dir, sizes, words)
