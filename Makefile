@@ -1,12 +1,12 @@
 PYTHON ?= python3
 CONFIG = signoff/ugstair.toml
-CELLS = ugs_drv4
+CELLS = ugs_drv4 ugs_tank
 
 GDS = $(CELLS:%=build/gds/%.gds)
 LEF = $(CELLS:%=build/lef/%.lef)
 CDL = $(CELLS:%=build/cells/%.cdl)
 TABLES = build/tech/rules.toml build/tech/padring.toml
-LAYOUT_SOURCES = layout/devices.py layout/padslot.py tech/rules.toml tech/padring.toml
+LAYOUT_SOURCES = layout/devices.py layout/padslot.py tech/rules.toml tech/padring.toml tech/mim.py
 
 .PHONY: all gds lef schematic tables segments extract signoff test pytest views tech studies clean
 
@@ -32,7 +32,7 @@ build/gds/%.gds: layout/%.py cells/%.py cells/%.toml cells/netlist.py $(LAYOUT_S
 build/lef/%.lef: build/gds/%.gds layout/lef.py cells/%.cdl
 	$(PYTHON) -m layout.lef $* --gds $< --out $@
 
-build/cells/%.cdl: cells/%.py cells/%.toml cells/netlist.py
+build/cells/%.cdl: cells/%.py cells/%.toml cells/netlist.py tech/mim.py
 	@mkdir -p $(@D)
 	$(PYTHON) -m cells.$* --out $@
 

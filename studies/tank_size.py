@@ -1,19 +1,19 @@
 import argparse
 import itertools
 import math
-import re
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from model.energy import read_corner
-from tech.corners import CornerError, corner, read_corners
+from tech import mim
+from tech.corners import CornerError, read_corners
 from benches.ideal.run import IdealError, run_case
 from model.stepwise import ModelError, extra_loss, iterate, steady_state, worst_deviation
 from studies.report import rst_table
 from studies.spice import SpiceError, model_lines, need, run
-from tech.kitfiles import KitError, default_pdk_root, kit_file, read_text, write_atomic
+from tech.kitfiles import KitError, write_atomic
 from tech.read_rules import MissingEntry, load as load_rules
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -82,41 +82,14 @@ def sweep(levels=LEVELS, ratios=RATIOS, scale=1.0):
 # cap_cmim density from the kit
 
 def cap_density(corner_name, pdk_root=None):
-    """Area and edge capacitance of cap_cmim at a corner, in fF/um2 and fF/um, read from the kit's model files."""
     try:
-        cap = corner(corner_name)["cap"]
-    except CornerError as error:
+        return mim.cap_density(corner_name, pdk_root)
+    except mim.MimError as error:
         raise StudyError(str(error)) from None
-    root = pdk_root or default_pdk_root()
-    try:
-        sections = read_text(kit_file(root, "ihp-sg13g2", "libs.tech/ngspice/models/cornerCAP.lib"))
-        models = read_text(kit_file(root, "ihp-sg13g2", "libs.tech/ngspice/models/capacitors_mod.lib"))
-    except KitError as error:
-        raise StudyError(str(error)) from None
-    section = re.search(rf"(?ims)^\.lib\s+{cap}\s*$(.*?)^\.endl", sections)
-    if not section:
-        raise StudyError(f"cornerCAP.lib: no section {cap}")
-    area = re.search(r"(?im)^\.param\s+cap_carea\s*=\s*([0-9.eE*+-]+)\s*$", section[1])
-    edge = re.search(r"(?im)^\.model\s+cmim_core\s+C\s*\(.*\bCJSW\s*=\s*([0-9.eE+-]+)", models)
-    if not area or not edge:
-        raise StudyError("cannot read cap_carea or CJSW of cmim_core from the kit's capacitor models")
-    # the model divides l and w by 1e-6, so CJ is per um2 and CJSW per um
-    return product(area[1]) * 1e15, float(edge[1]) * 1e15
-
-
-def product(text):
-    value = 1.0
-    for factor in text.split("*"):
-        try:
-            value *= float(factor)
-        except ValueError:
-            raise StudyError(f"cannot read {text!r} as a number") from None
-    return value
 
 
 def device_pf(row, density):
-    area, edge = density
-    return (row.area * area + row.perimeter * edge) * 1e-3
+    return mim.device_pf(row.width, row.height, density)
 
 
 # rows under the bands of one slot
