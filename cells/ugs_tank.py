@@ -20,8 +20,6 @@ class Tank:
     def __init__(self, sizes, rules=RULES, config=None):
         check_keys(sizes, ["width", "level"], "sizes")
         self.width = number(sizes, "width", "sizes")
-        if self.width != int(self.width):
-            raise NetlistError(f"sizes: width must be a whole number of 1 um sites, not {sizes['width']!r}")
         table = sizes.get("level")
         if not isinstance(table, dict):
             raise NetlistError("sizes: missing [level.t1] to [level.t3] tables")

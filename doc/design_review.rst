@@ -18,8 +18,8 @@ First review
    * - R1
      - Three levels cannot share the two TopMetal1 band gaps into the drv4 slot, because TopMetal1 width and space are 1.64 um.
      - high
-     - t1, t2 and t3 enter ``ugs_drv4`` on Metal1 at its left edge. Metal1 and Metal2 carry no ring band.
-     - drc and lvs of ``ugs_drv4``, which hold the Metal1 pins, and the kit's DRC of the test row ``seg_ugs_drv4`` (see the cell's notes). Pending: drc of ``ugs_out4`` and the seg_* rows as cells of the sign-off.
+     - Each level drops from its TopMetal1 plates in ``ugs_tank`` to Metal2 through one via stack in the band gap between the first two plate rows, at an x of its own, and t1, t2 and t3 enter ``ugs_drv4`` on Metal1 at its left edge. Metal1 and Metal2 carry no ring band.
+     - drc and lvs of ``ugs_drv4`` and ``ugs_tank``. ``test_each_level_has_exactly_one_via_stack_at_an_x_of_its_own`` and ``test_level_stacks_lie_in_a_band_gap`` in ``tests/test_tank.py`` hold the stacks. SEG_R1 Pending: drc of ``ugs_out4``.
    * - R2
      - Widths set from the resistance at Vds near 0 miss settling at ss, where a falling step starts in saturation.
      - high
@@ -34,7 +34,7 @@ First review
      - Removing one tank via changes no net, and the energy rows had no pass mark.
      - high
      - Each level reaches the switches through exactly one via stack. The supply share is a binding row.
-     - Pending: tank_via_lvs and tank_via_share faults, which need ``ugs_out4``.
+     - ``ugs_tank`` draws one via stack a level and no other path from a level's plates to Metal2 (``test_each_level_has_exactly_one_via_stack_at_an_x_of_its_own``), and lvs of ``ugs_tank`` holds each level's devices to one net. Pending: tank_via_lvs and tank_via_share faults and the supply_share row, which need ``ugs_out4``.
    * - R5
      - The gate-energy term of the scanned equation is one factor N short.
      - medium
@@ -82,7 +82,7 @@ Second reading
      - A tank over an iovdd band charges to about 3.3 V at power-up while one over an iovss band stays at 0 V, so the first rise can step down and give a receiver two edges.
      - high
      - Every tank bottom plate is tied to iovss, and the power-up bench goes on through the first rise and fall and fails if the pad reverses.
-     - Pending: ``ugs_tank`` and the power_up row on ``ugs_out4``. The rule is in the pending list's entry for ``ugs_tank``.
+     - lvs of ``ugs_tank``, whose schematic puts every bottom plate on iovss, and ``test_every_bottom_plate_is_on_iovss`` in ``tests/test_tank.py``, which finds every MIM over the Metal5 that carries the iovss labels and none over the iovdd pieces. Pending: the power_up row on ``ugs_out4``.
    * - S2
      - Short c2p pulses turn each sweep back at level 3 and drain T3, so later pulses fall below the 2.0 V input level while Verilog and Liberty show every pulse.
      - medium

@@ -77,6 +77,9 @@ def devices(canvas, tank, rows, spans):
 
 def build(tech, slot, tank):
     width = tank.width
+    sites = width / slot["site_width"]
+    if abs(sites - round(sites)) > 1e-9:
+        raise LayoutError(f"a width of {width:g} um is no whole number of {slot['site']} sites")
     canvas = Canvas(tech, "ugs_tank")
     rule = canvas.rule
     edge = edge_width(canvas)

@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -40,3 +41,25 @@ def sizes_with(tmp_path, section, old, new, base=ROOT / "tests" / "cases" / "drv
 def load_config(path):
     """A signoff configuration with its included files added in."""
     return read_config(path)
+
+
+def run_bench(bench, stand_in, folder, **parameters):
+    lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+    while lines and lines[-1].strip().lower() in ("", ".end"):
+        lines.pop()
+    lines.append(f".include {stand_in}")
+    lines += [f".param {name}={value}" for name, value in parameters.items()]
+    lines.append(".end")
+
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    deck = folder / f"{bench}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=120)
+
+    # a failed measure reads None
+    figures = {}
+    _, _, measured = run.stdout.partition("Measurements for Transient Analysis")
+    for name, value in re.findall(r"(?m)^(\w+)\s+=\s+(\S+)", measured):
+        figures[name] = None if value == "failed" else float(value)
+    return figures, run

@@ -1,11 +1,10 @@
 import math
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from support import load_config
+from support import load_config, run_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -45,28 +44,6 @@ def limit(figure, bound, corner=None):
     ]
     assert len(rows) == 1, f"{figure}: {len(rows)} rows with a {bound} for corner {corner}"
     return rows[0][bound]
-
-
-def run_bench(bench, stand_in, folder, **parameters):
-    lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
-    while lines and lines[-1].strip().lower() in ("", ".end"):
-        lines.pop()
-    lines.append(f".include {stand_in}")
-    lines += [f".param {name}={value}" for name, value in parameters.items()]
-    lines.append(".end")
-
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    deck = folder / f"{bench}.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=120)
-
-    # a failed measure reads None
-    figures = {}
-    _, _, measured = run.stdout.partition("Measurements for Transient Analysis")
-    for name, value in re.findall(r"(?m)^(\w+)\s+=\s+(\S+)", measured):
-        figures[name] = None if value == "failed" else float(value)
-    return figures, run
 
 
 def number(value):

@@ -66,8 +66,10 @@ the datasheet must state the share against the load.
 Limits
 ------
 
-The row plan is an estimate from the template and the rules, and ugs_tank is not drawn yet.
-The TopVia1 arrays, the TopMetal1 wiring that joins a level's devices and the extracted
-capacitance of the plates were not included. The tank_level row on the drawn and extracted
-ugs_tank decides. The sweep uses complete settling and the stated load, and leaves the switches'
+The row plan is an estimate from the template and the rules. The TopVia1 arrays, the TopMetal1
+wiring that joins a level's devices and the extracted capacitance of the plates were not included.
+The drawn ugs_tank keeps the release 1 tank of 15 pF a level at tt but not this plan. It is one
+cell of 300 um, not four slots of 80 um, so it keeps edge pieces only at its two side edges. Its
+plate rows span the two bands of one net with the 2 um gap between them, and each level takes one
+column of three devices (see "ugs_tank"). The tank_level row on the extracted cell decides. The sweep uses complete settling and the stated load, and leaves the switches'
 gate energy to the energy model.
