@@ -14,6 +14,7 @@ OWN_DECKS = {
     "drive_drv4": "benches/drive_drv4.sp",
     "staircase_drv4": "benches/staircase_drv4.sp",
     "energy_drv4": "benches/energy_drv4.sp",
+    "tank": "benches/tank.sp",
 }
 MAX_STEP = 500e-12
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
