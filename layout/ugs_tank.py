@@ -65,7 +65,7 @@ def devices(canvas, tank, rows, spans):
         x0, x1 = spans[net]
         lengths = tank.levels[net]["l"]
         if len(lengths) > len(rows):
-            raise LayoutError(f"level {net} has {len(lengths)} devices, and the slot has {len(rows)} plate rows")
+            raise LayoutError(f"level {net} has {len(lengths)} devices, and the cell has {len(rows)} plate rows")
         found[net] = []
         for k, (length, row) in enumerate(zip(lengths, rows)):
             room = canvas.snap(row["y1"] - row["y0"] - 2 * enclosure)
@@ -102,24 +102,25 @@ def build(tech, slot, tank):
     # devices
     spans = columns(canvas, tank, width, edge)
     mims = devices(canvas, tank, rows, spans)
-    inside = rule("Mim_c")
     for net, boxes in mims.items():
         for box in boxes:
             canvas.box("MIM", box)
             cut_array(canvas, "Vmim", box.grown(-max(rule("Mim_d"), rule("TV1_d"))), rule("TV1_a"), 2 * rule("TV1_b"))
-        canvas.rect(TOP, boxes[0].x0, boxes[0].y0, boxes[-1].x1, boxes[-1].y1)
+        canvas.rect(TOP, boxes[0].x0, boxes[0].y0, boxes[-1].x1, max(boxes[-1].y1, rows[1]["y0"]))
 
     # bottom plates, all on iovss; rows under iovdd bands keep the wide-line space to the iovdd edge pieces
     body = (edge + rule("Mn_f"), width - edge - rule("Mn_f"))
     for row in rows:
         x0, x1 = (0.0, width) if row["net"] == "iovss" else body
         canvas.rect(PLATE, x0, row["y0"], x1, row["y1"])
-    if min(spans[net][0] for net in spans) - body[0] < inside - 1e-9:
+    if min(spans[net][0] for net in spans) - body[0] < rule("Mim_c") - 1e-9:
         raise LayoutError("the plates do not enclose the devices by MIM.c")
 
     # one via stack a level, in the gap above the first row
     gap_low, gap_high = rows[0]["y1"], rows[1]["y0"]
     stack_low, stack_high = gap_low + rule("Mn_e"), gap_high - rule("Mn_e")
+
+    # room for two columns of TopVia1
     half = canvas.snap_up((rule("TV1_a") + 2 * rule("TV1_d") + rule("TV1_b") + rule("TV1_a")) / 2)
     stacks = {}
     for net in schematic.LEVELS:
