@@ -18,7 +18,7 @@ First review
    * - R1
      - Three levels cannot share the two TopMetal1 band gaps into the drv4 slot, because TopMetal1 width and space are 1.64 um.
      - high
-     - Each level drops from its TopMetal1 plates in ``ugs_tank`` to Metal2 through one via stack in the band gap between the first two plate rows, at an x of its own, and t1, t2 and t3 enter ``ugs_drv4`` on Metal1 at its left edge. Metal1 and Metal2 carry no ring band.
+     - Each level drops from its TopMetal1 plates in ``ugs_tank`` to Metal2 through one via stack in the band gap between the first two plate rows, at an x of its own, and t1, t2 and t3 enter ``ugs_drv4`` on Metal1 1 um in from its left edge. Metal1 and Metal2 carry no ring band.
      - drc and lvs of ``ugs_drv4`` and ``ugs_tank``. ``test_each_level_has_exactly_one_via_stack_at_an_x_of_its_own`` and ``test_level_stacks_lie_in_a_band_gap`` in ``tests/test_tank.py`` hold the stacks. SEG_R1 Pending: drc of ``ugs_out4``.
    * - R2
      - Widths set from the resistance at Vds near 0 miss settling at ss, where a falling step starts in saturation.

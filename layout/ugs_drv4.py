@@ -14,6 +14,9 @@ from tech.kitfiles import KitError
 ROOT = Path(__file__).resolve().parent.parent
 SELECTS = [f"s{k}" for k in range(5)]
 GATES = ["g0", "g1", "g2", "gb3", "gb4"]
+# The level pins stop short of the left edge, because the kit's fillers and pads carry Metal1 substrate ties out
+# to their own edges and an abutted one would short them.
+PIN_INSET = 1.0
 
 
 class Router:
@@ -332,8 +335,8 @@ def build(tech, slot, drv):
         device = drawn[index][0]
         strip = device.source_strips[0]
         canvas.rect("Metal1", strip.x0, y, strip.x1, device.source.y1)
-        canvas.rect("Metal1", 0.0, y, strip.x1, y + line_height)
-        canvas.pin("Metal1", Box(0.0, y, 0.5, y + line_height), net)
+        canvas.rect("Metal1", PIN_INSET, y, strip.x1, y + line_height)
+        canvas.pin("Metal1", Box(PIN_INSET, y, PIN_INSET + 0.5, y + line_height), net)
 
     # switch 0 source and the rings to iovss
     device = drawn[0][0]
@@ -383,8 +386,8 @@ def build(tech, slot, drv):
     for strip in device.source_strips:
         via_stack(canvas, pad_box(canvas, strip.xc, device.source.yc, "Via2"), "Metal1", "Metal3")
     device = pmos[3][0]
-    canvas.rect("Metal1", 0.0, device.source.y0, device.source.x0 + 0.3, device.source.y1)
-    canvas.pin("Metal1", Box(0.0, device.source.y0, 0.5, device.source.y1), "t3")
+    canvas.rect("Metal1", PIN_INSET, device.source.y0, device.source.x0 + 0.3, device.source.y1)
+    canvas.pin("Metal1", Box(PIN_INSET, device.source.y0, PIN_INSET + 0.5, device.source.y1), "t3")
 
     p_diodes, well = diode_pair(canvas, x_diode, (70.0, 72.5), "dpantenna", length, width_diode)
     for _, outer, _ in pmos.values():
