@@ -38,7 +38,7 @@ Ports
      - one-hot selects at iovdd levels, switch i closes while s_i is high
    * - t1, t2, t3
      - inout
-     - Metal1, from 1 um in from the left edge
+     - Metal1, starting 1 um in from the left edge
      - tank levels 1 to 3
    * - iovdd, iovss, vdd, vss
      - power
