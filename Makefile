@@ -5,6 +5,8 @@ CELLS = ugs_drv4 ugs_tank
 GDS = $(CELLS:%=build/gds/%.gds)
 LEF = $(CELLS:%=build/lef/%.lef)
 CDL = $(CELLS:%=build/cells/%.cdl)
+SEGMENTS = $(CELLS:%=build/seg/seg_%.gds)
+SEGMENT_CDL = $(CELLS:%=build/cells/seg_%.cdl)
 TABLES = build/tech/rules.toml build/tech/padring.toml
 LAYOUT_SOURCES = layout/devices.py layout/padslot.py tech/rules.toml tech/padring.toml tech/mim.py
 
@@ -20,11 +22,15 @@ schematic: $(CDL)
 
 tables: $(TABLES)
 
-# test rows of each cell between kit pads and fillers, for an abutment run of the kit's DRC
-segments: $(CELLS:%=build/seg/seg_%.gds)
+# test rows of each cell between kit pads and fillers, signed off as cells of their own
+segments: $(SEGMENTS) $(SEGMENT_CDL)
 
-build/seg/seg_%.gds: build/gds/%.gds layout/seg.py
+build/seg/seg_%.gds: build/gds/%.gds layout/seg.py cells/seg.py tech/rules.toml
 	$(PYTHON) -m layout.seg $* --gds $< --out $@
+
+build/cells/seg_%.cdl: cells/%.cdl cells/seg.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m cells.seg $* --schematic $< --out $@
 
 build/gds/%.gds: layout/%.py cells/%.py cells/%.toml cells/netlist.py $(LAYOUT_SOURCES)
 	$(PYTHON) -m layout.$* --out $@
@@ -44,23 +50,24 @@ build/tech/padring.toml: tech/read_io_lef.py
 	@mkdir -p $(@D)
 	$(PYTHON) -m tech.read_io_lef --out $@
 
+# delivered cells only, because signoff run extracts the abutment rows itself
 extract: gds
-	signoff extract $(CONFIG)
+	signoff extract $(CONFIG) $(CELLS)
 
-signoff: gds lef schematic tables extract
+signoff: gds lef schematic tables segments extract
 	signoff run $(CONFIG)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-test: gds lef schematic tables
+test: gds lef schematic tables segments
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
 
 # copy the rebuilt views over the committed ones after a deliberate change
-views: lef schematic
+views: lef schematic segments
 	cp $(LEF) lef/
-	cp $(CDL) cells/
+	cp $(CDL) $(SEGMENT_CDL) cells/
 
 # rewrite the studies' committed results and the swept sizes with their views, then print E_cycle of the drawn sizes
 studies:
