@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the release 1 plan, held before design work, gave the findings R1 to R7 and P1 to P3, a second reading of the plan and the specification added the cases S1 to S4, and the review of the driver budget, the tank plates and the sequencer rules gave D1 to D3. This table keeps each finding with the fix taken and the test or run that covers it. Where the part that carries the fix is not built yet, the entry says pending and names that part. Every run named here is part of ``signoff run signoff/ugstair.toml`` or ``make test``, except the kit's DRC of the test row ``seg_ugs_drv4``, which the cell's notes describe.
+The design review of the release 1 plan, held before design work, gave the findings R1 to R7 and P1 to P3, a second reading of the plan and the specification added the cases S1 to S4, and the review of the driver budget, the tank plates and the sequencer rules gave D1 to D3. This table keeps each finding with the fix taken and the test or run that covers it. Where the part that carries the fix is not built yet, the entry says pending and names that part. Every run named here is part of ``signoff run signoff/ugstair.toml`` or ``make test``.
 
 First review
 ------------
@@ -19,7 +19,7 @@ First review
      - Three levels cannot share the two TopMetal1 band gaps into the drv4 slot, because TopMetal1 width and space are 1.64 um.
      - high
      - t1, t2 and t3 enter ``ugs_drv4`` on Metal1 at its left edge. Metal1 and Metal2 carry no ring band.
-     - drc and lvs of ``ugs_drv4``, which hold the Metal1 pins, and the kit's DRC of the test row ``seg_ugs_drv4`` (see the cell's notes). Pending: drc of ``ugs_out4`` and the seg_* rows as cells of the sign-off.
+     - drc and lvs of ``ugs_drv4``, which hold the Metal1 pins, and drc and lvs of the abutment row ``seg_ugs_drv4``. Its lvs fails, because the t1 and t3 pins touch the Metal1 that the kit's pad and filler draw up to their side edges (see "Abutment rows", Results). Pending: drc of ``ugs_out4``.
    * - R2
      - Widths set from the resistance at Vds near 0 miss settling at ss, where a falling step starts in saturation.
      - high

@@ -130,7 +130,7 @@ Three rows are not met and stand in ``signoff/pending``. The staircase bench at 
 Abutment
 --------
 
-``make segments`` places the cell in a test row, ``build/seg/seg_ugs_drv4.gds``, made by ``layout/seg.py``: a kit ``sg13g2_IOPadOut4mA``, a kit ``sg13g2_Filler200``, the cell, a filler, a pad, the cell mirrored, a pad, the cell and the cell mirrored. The kit's DRC deck (``run_drc.py --mp=4 --no_density`` with ``sg13g2_tech_default.json``) found no violation in this row on 2026-12-19 at 22:27 UTC. The antenna and density rules were not run, and the row has no schematic, so LVS of the row was not run. The row is not yet a cell of ``signoff/ugstair.toml``.
+The abutment row ``seg_ugs_drv4`` places the cell between kit fillers and between kit output pads, plain and mirrored, and is a cell of the sign-off (see "Abutment rows"). Its drc finds no violation. Its lvs fails, because the t1 and t3 pins on Metal1 at the cell's left edge touch the Metal1 that the kit's pad and filler draw up to their side edges, so t3 joins iovss and t1 joins the t1 of the cell on the far side of a pad. The t2 pin lies below that Metal1. The cell cannot abut a kit cell on the side of its level pins as drawn.
 
 Open items
 ----------
