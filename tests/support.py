@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -5,6 +6,7 @@ from pathlib import Path
 from tech.corners import read_config
 
 ROOT = Path(__file__).resolve().parents[1]
+CONFIG = ROOT / "signoff" / "ugstair.toml"
 
 
 def run_module(module, *args):
@@ -40,3 +42,33 @@ def sizes_with(tmp_path, section, old, new, base=ROOT / "tests" / "cases" / "drv
 def load_config(path):
     """A signoff configuration with its included files added in."""
     return read_config(path)
+
+
+def supplies(corner):
+    """The supplies that signoff sets at a corner of the specification."""
+    entry = [row for row in load_config(CONFIG)["corner"] if row["name"] == corner]
+    assert len(entry) == 1, f"{len(entry)} corners named {corner}"
+    return {"vdd": entry[0]["vdd"], "vddio": entry[0]["params"]["vddio"]}
+
+
+def run_bench(bench, stand_in, folder, analysis="Transient", **parameters):
+    """A bench deck run in ngspice on a stand-in, with its figures by name."""
+    lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+    while lines and lines[-1].strip().lower() in ("", ".end"):
+        lines.pop()
+    lines.append(f".include {stand_in}")
+    lines += [f".param {name}={value}" for name, value in parameters.items()]
+    lines.append(".end")
+
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    deck = folder / f"{bench}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=120)
+
+    # a failed measure reads None
+    figures = {}
+    _, _, measured = run.stdout.partition(f"Measurements for {analysis} Analysis")
+    for name, value in re.findall(r"(?m)^(\w+)\s+=\s+(\S+)", measured):
+        figures[name] = None if value == "failed" else float(value)
+    return figures, run

@@ -1,11 +1,10 @@
 import math
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from support import load_config
+from support import load_config, run_bench, supplies
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -47,28 +46,6 @@ def limit(figure, bound, corner=None):
     return rows[0][bound]
 
 
-def run_bench(bench, stand_in, folder, **parameters):
-    lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
-    while lines and lines[-1].strip().lower() in ("", ".end"):
-        lines.pop()
-    lines.append(f".include {stand_in}")
-    lines += [f".param {name}={value}" for name, value in parameters.items()]
-    lines.append(".end")
-
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    deck = folder / f"{bench}.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=120)
-
-    # a failed measure reads None
-    figures = {}
-    _, _, measured = run.stdout.partition("Measurements for Transient Analysis")
-    for name, value in re.findall(r"(?m)^(\w+)\s+=\s+(\S+)", measured):
-        figures[name] = None if value == "failed" else float(value)
-    return figures, run
-
-
 def number(value):
     return f"{value:.6g}"
 
@@ -107,13 +84,6 @@ def offset_at(interval, offset):
 
 def dead_times_with(transition, dead, elsewhere=300e-12):
     return [dead if position == transition else elsewhere for position in range(1, 9)]
-
-
-def supplies(corner):
-    """The supplies that signoff sets at a corner of the specification."""
-    entry = [row for row in load_config(CONFIG)["corner"] if row["name"] == corner]
-    assert len(entry) == 1, f"{len(entry)} corners named {corner}"
-    return {"vdd": entry[0]["vdd"], "vddio": entry[0]["params"]["vddio"]}
 
 
 def said(run):

@@ -1,5 +1,4 @@
 import re
-import subprocess
 from collections import Counter
 from pathlib import Path
 
@@ -8,7 +7,7 @@ import pytest
 
 from cells.seg import FILLER, ORDER, OWN, PAD, RING, row
 from layout.devices import METALS
-from support import expect_failure as support_failure, load_config, run_module
+from support import expect_failure as support_failure, load_config, run_bench, run_module, supplies
 from tech.kitfiles import default_pdk_root
 from tech.read_rules import load as load_rules
 
@@ -291,36 +290,12 @@ def limit(figure, bound):
     return rows[0][bound]
 
 
-def supplies(corner):
-    entry = [row for row in load_config(CONFIG)["corner"] if row["name"] == corner]
-    assert len(entry) == 1, f"{len(entry)} corners named {corner}"
-    return {"vdd": entry[0]["vdd"], "vddio": entry[0]["params"]["vddio"]}
-
-
 def number(value):
     return f"{value:.6g}"
 
 
 def run_dc(bench, stand_in, folder, **parameters):
-    lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
-    while lines and lines[-1].strip().lower() in ("", ".end"):
-        lines.pop()
-    lines.append(f".include {stand_in}")
-    lines += [f".param {name}={value}" for name, value in parameters.items()]
-    lines.append(".end")
-
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    deck = folder / f"{bench}.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=120)
-
-    # a failed measure reads None
-    figures = {}
-    _, _, measured = run.stdout.partition("Measurements for DC Analysis")
-    for name, value in re.findall(r"(?m)^(\w+)\s+=\s+(\S+)", measured):
-        figures[name] = None if value == "failed" else float(value)
-    return figures, run
+    return run_bench(bench, stand_in, folder, analysis="DC", **parameters)
 
 
 def stand_in(cell):
