@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the release 1 plan, held before design work, gave the findings R1 to R7 and P1 to P3, a second reading of the plan and the specification added the cases S1 to S4, and the review of the driver budget, the tank plates and the sequencer rules gave D1 to D3. This table keeps each finding with the fix taken and the test or run that covers it. Where the part that carries the fix is not built yet, the entry says pending and names that part. Every run named here is part of ``signoff run signoff/ugstair.toml`` or ``make test``, except the kit's DRC of the test row ``seg_ugs_drv4``, which the cell's notes describe.
+The design review of the release 1 plan, held before design work, gave the findings R1 to R7 and P1 to P3, a second reading of the plan and the specification added the cases S1 to S4, and the review of the driver budget, the tank plates and the sequencer rules gave D1 to D3. This table keeps each finding with the fix taken and the test or run that covers it. Where the part that carries the fix is not built yet, the entry says pending and names that part. Every run named here is part of ``signoff run signoff/ugstair.toml`` or ``make test``.
 
 First review
 ------------
@@ -19,7 +19,7 @@ First review
      - Three levels cannot share the two TopMetal1 band gaps into the drv4 slot, because TopMetal1 width and space are 1.64 um.
      - high
      - Each level drops from its TopMetal1 plates in ``ugs_tank`` to Metal2 through one via stack in the band gap between the first two plate rows, at an x of its own, and t1, t2 and t3 enter ``ugs_drv4`` on Metal1 1 um in from its left edge. Metal1 and Metal2 carry no ring band.
-     - drc and lvs of ``ugs_drv4`` and ``ugs_tank``. ``test_each_level_has_exactly_one_via_stack_at_an_x_of_its_own`` and ``test_level_stacks_lie_in_a_band_gap`` in ``tests/test_tank.py`` hold the stacks. SEG_R1 Pending: drc of ``ugs_out4``.
+     - drc and lvs of ``ugs_drv4`` and ``ugs_tank``, and of the abutment rows ``seg_ugs_drv4`` and ``seg_ugs_tank``, which place each cell between the kit's fillers and pads. ``test_each_level_has_exactly_one_via_stack_at_an_x_of_its_own`` and ``test_level_stacks_lie_in_a_band_gap`` in ``tests/test_tank.py`` hold the stacks. Pending: drc of ``ugs_out4``.
    * - R2
      - Widths set from the resistance at Vds near 0 miss settling at ss, where a falling step starts in saturation.
      - high

@@ -6,6 +6,7 @@ from pathlib import Path
 from tech.corners import read_config
 
 ROOT = Path(__file__).resolve().parents[1]
+CONFIG = ROOT / "signoff" / "ugstair.toml"
 
 
 def run_module(module, *args):
@@ -43,7 +44,15 @@ def load_config(path):
     return read_config(path)
 
 
-def run_bench(bench, stand_in, folder, **parameters):
+def supplies(corner):
+    """The supplies that signoff sets at a corner of the specification."""
+    entry = [row for row in load_config(CONFIG)["corner"] if row["name"] == corner]
+    assert len(entry) == 1, f"{len(entry)} corners named {corner}"
+    return {"vdd": entry[0]["vdd"], "vddio": entry[0]["params"]["vddio"]}
+
+
+def run_bench(bench, stand_in, folder, analysis="Transient", **parameters):
+    """A bench deck run in ngspice on a stand-in, with its figures by name."""
     lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
     while lines and lines[-1].strip().lower() in ("", ".end"):
         lines.pop()
@@ -59,7 +68,7 @@ def run_bench(bench, stand_in, folder, **parameters):
 
     # a failed measure reads None
     figures = {}
-    _, _, measured = run.stdout.partition("Measurements for Transient Analysis")
+    _, _, measured = run.stdout.partition(f"Measurements for {analysis} Analysis")
     for name, value in re.findall(r"(?m)^(\w+)\s+=\s+(\S+)", measured):
         figures[name] = None if value == "failed" else float(value)
     return figures, run

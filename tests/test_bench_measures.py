@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from support import load_config, run_bench
+from support import load_config, run_bench, supplies
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -84,13 +84,6 @@ def offset_at(interval, offset):
 
 def dead_times_with(transition, dead, elsewhere=300e-12):
     return [dead if position == transition else elsewhere for position in range(1, 9)]
-
-
-def supplies(corner):
-    """The supplies that signoff sets at a corner of the specification."""
-    entry = [row for row in load_config(CONFIG)["corner"] if row["name"] == corner]
-    assert len(entry) == 1, f"{len(entry)} corners named {corner}"
-    return {"vdd": entry[0]["vdd"], "vddio": entry[0]["params"]["vddio"]}
 
 
 def said(run):
