@@ -15,7 +15,11 @@ OWN_DECKS = {
     "staircase_drv4": "benches/staircase_drv4.sp",
     "energy_drv4": "benches/energy_drv4.sp",
     "tank": "benches/tank.sp",
+    "seg_drv4": "benches/seg_drv4.sp",
+    "seg_tank": "benches/seg_tank.sp",
 }
+# the abutment rows hold the kit's pads, whose netlist stalls ngspice in transient, so their benches are DC only
+DC_DECKS = {"seg_drv4", "seg_tank"}
 MAX_STEP = 500e-12
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
@@ -89,11 +93,18 @@ def test_deck_exists_with_title(bench):
 @pytest.mark.parametrize("bench, name", sorted(set(bound_figures())))
 def test_bound_figure_is_measured(bench, name):
     lines = deck_lines(ROOT / decks()[bench])
-    measured = {line.split()[2].lower() for line in lines if re.match(r"(?i)\.meas\w*\s+tran\s+\w+", line)}
+    measured = {line.split()[2].lower() for line in lines if re.match(r"(?i)\.meas\w*\s+(tran|dc)\s+\w+", line)}
     assert name.lower() in measured, f"{bench}: no .meas for {name}"
 
 
-@pytest.mark.parametrize("bench", sorted(decks()))
+@pytest.mark.parametrize("bench", sorted(DC_DECKS))
+def test_dc_deck_has_no_transient(bench):
+    lines = [line.lower() for line in deck_lines(ROOT / decks()[bench])]
+    assert any(line.startswith(".dc") for line in lines), f"{bench}: no .dc"
+    assert not any(line.startswith(".tran") for line in lines), f"{bench}: a .tran in a DC deck"
+
+
+@pytest.mark.parametrize("bench", sorted(set(decks()) - DC_DECKS))
 def test_deck_uses_the_study_max_step(bench):
     lines = deck_lines(ROOT / decks()[bench])
     transients = [line.split() for line in lines if line.lower().startswith(".tran")]
