@@ -82,34 +82,39 @@ The kit pad's netlist stalls ngspice in transient, so each row has a DC bench in
 
 Each row's bound and its basis are given in the row of ``signoff/ugstair.toml``. The figures of a clean row lie at the simulator's floor, where signoff takes them for figures printed without their unit prefix, so the benches list them in ``as_printed``.
 
-The benches were run with ``signoff sim signoff/ugstair.toml BENCH --corner tt`` and ``--corner ss``. seg_ugs_drv4 cannot be extracted (see Results), so its figures are from the same runs with ``--schematic``.
+The figures below are from the whole ``signoff run signoff/ugstair.toml`` on the extracted rows, ending on 2026-12-20 at 10:27 UTC (``build/signoff/ugstair/spec/values.csv``).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - seg_ugs_drv4 tt (schematic)
-     - seg_ugs_drv4 ss (schematic)
+     - Limit
+     - seg_ugs_drv4 tt
+     - seg_ugs_drv4 ss
      - seg_ugs_tank tt
      - seg_ugs_tank ss
    * - ring_ua
-     - 0.0067
+     - at most 1
+     - 0.0066
      - 0.043
      - 0.0028
      - 0.014
    * - level_na
-     - 0.017
-     - 4.4
+     - at most 100 (drv4), 1 (tank)
+     - 0.018
+     - 4.5
      - 2.8e-5
      - 5.7e-5
    * - kit_pad_mv
+     - at most 10
      - 2.4e-4
      - 1.8e-3
      - 2.4e-4
      - 1.8e-3
    * - drv4_pad_mv
-     - 9.3e-5
-     - 8.2e-4
+     - at most 10
+     - 9.1e-5
+     - 8.1e-4
      -
      -
 
@@ -118,7 +123,7 @@ The tests of ``tests/test_seg.py`` run both decks in ngspice on stand-ins with i
 Results
 -------
 
-Run: ``signoff run signoff/ugstair.toml --only drc,lvs,pex,lef,original,logic -v``. The drc and lvs times are from runs of each row alone.
+The same run gives:
 
 .. list-table::
    :header-rows: 1
@@ -127,16 +132,16 @@ Run: ``signoff run signoff/ugstair.toml --only drc,lvs,pex,lef,original,logic -v
      - seg_ugs_drv4
      - seg_ugs_tank
    * - drc
-     - no violation (77 s)
-     - no violation (109 s)
+     - no violation
+     - no violation
    * - lvs
-     - fails, t1 and t3 shorted (50 s)
-     - 140 devices and 24 ports match (92 s)
+     - 780 devices and 48 ports match
+     - 140 devices and 24 ports match
    * - pex
-     - cannot run, the row cannot be extracted
+     - 7,660 fF of wiring
      - 14,027 fF of wiring
    * - logic (DC bench)
-     - cannot run, the row cannot be extracted
+     - every row met
      - every row met
    * - lef
      - not judged
@@ -145,8 +150,10 @@ Run: ``signoff run signoff/ugstair.toml --only drc,lvs,pex,lef,original,logic -v
      - passes
      - passes
 
-Without a LEF, signoff notes "no LEF is named for seg_ugs_drv4, seg_ugs_tank" and judges no lef item for the rows, and lvs takes the port order from the entry's ``ports``. original reports that each row "differs from all 168 kit cells" although the rows contain the kit's IO cells. The kit's standard-cell library holds 84 cells and its IO library 46.
+drc runs the kit's KLayout decks (``ihp-sg13g2.drc`` and ``sg13g2_maximal.drc``) on each row, with the recommended rules and without the antenna and density rules, and took 219 s for the four cells of the configuration. lvs took 107 s.
 
-drc checks every cell of the configuration in one flat layout, and MIM.gR totals the cap_cmim area of all of them. In a first run with six tanks in the row, MIM.gR failed for ugs_tank as well as for the row, with "Total used MIM area is 220248.0 µm²", which is seven tanks of 31,464 um² each. With four tanks in the row the total is 157,320 um², and one more tank in another cell of the configuration takes it to 188,784 um², above the rule's 174,800 um².
+Without a LEF, signoff notes "no LEF is named for seg_ugs_drv4, seg_ugs_tank" and judges no lef item for the rows, and lvs takes the port order from the entry's ``ports``. original reports that each row "differs from all 168 kit cells" although the rows contain the kit's IO cells. The kit's standard-cell library holds 84 cells and its IO library 46, so the kit's IO cells appear not to be among those compared.
 
-The lvs of seg_ugs_drv4 reports "the ports t3_2 and t3_4 are shorted (that net is the substrate's); the ports t3_2 and t3_7 are shorted (that net is the substrate's); the ports t1_7 and t1_9 are shorted; the ports t3_2 and t3_9 are shorted (that net is the substrate's); the ports t3_2 and iovss are shorted (that net is the substrate's); the ports t3_2 and vss are shorted (that net is the substrate's)". ugs_drv4 has its t1, t2 and t3 pins on Metal1 at its left edge, from x = 0 to 0.5 um at y = 5.8 to 6.3, 4.6 to 5.1 and 98.94 to 99.54 um. The kit pad draws Metal1 up to both side edges at y = 6 to 61 and 65 to 140.17 um, and the filler at y = 6 to 33, 34 to 61, 65 to 89.56 and 90.56 to 114.62 um. Wherever a kit cell meets the side of the pins, the t3 pin touches the kit's iovss Metal1, and the t1 pin touches the pad's Metal1 from 6 to 61 um, which joins the t1 of the two cells on either side of the pad at position 8. The t2 pin lies below the kit's Metal1 and stays clear. The short is in the drawn cell and is not an error of the tools.
+drc checks every cell of the configuration in one flat layout, and MIM.gR totals the cap_cmim area of all of them. In a first run with six tanks in the row, MIM.gR failed for ugs_tank as well as for the row, with "Total used MIM area is 220248.0 µm²", which is seven tanks of 31,464 um² each. With four tanks in the row the total is 157,320 um², and one more tank in another cell of the configuration, such as ugs_out4, takes it to 188,784 um², above the rule's 174,800 um².
+
+A first lvs of seg_ugs_drv4 found t1 and t3 of the ugs_drv4 cells shorted to each other and to iovss. ugs_drv4 had its level pins on Metal1 at its left edge, where the kit's pad and filler draw Metal1 substrate ties up to their own side edges. The level pins now start 1 um in from the edge, and the row matches.

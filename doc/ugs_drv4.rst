@@ -130,7 +130,7 @@ Three rows are not met and stand in ``signoff/pending``. The staircase bench at 
 Abutment
 --------
 
-The abutment row ``seg_ugs_drv4`` places the cell between kit fillers and between kit output pads, plain and mirrored, and is a cell of the sign-off (see "Abutment rows"). Its drc finds no violation. Its lvs fails, because the t1 and t3 pins on Metal1 at the cell's left edge touch the Metal1 that the kit's pad and filler draw up to their side edges, so t3 joins iovss and t1 joins the t1 of the cell on the far side of a pad. The t2 pin lies below that Metal1. The cell cannot abut a kit cell on the side of its level pins as drawn.
+The abutment row ``seg_ugs_drv4`` places the cell between kit fillers and between kit output pads, plain and mirrored, and is a cell of the sign-off with drc and lvs (see "Abutment rows"). The level pins t1 to t3 start 1 um in from the left edge, because the kit's pad and filler draw Metal1 substrate ties up to their own side edges, and a pin at the edge joined t3 to iovss and the t1 of two cells in the row's first lvs.
 
 Open items
 ----------
