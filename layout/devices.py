@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import gdstk
 
@@ -8,6 +9,17 @@ VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 
 class LayoutError(Exception):
     pass
+
+
+def write_gds(cells, out):
+    """The cells into one GDS file, written whole or not at all."""
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(*cells)
+    partial = out.with_name(out.name + ".partial")
+    library.write_gds(str(partial))
+    partial.replace(out)
 
 
 class Box:

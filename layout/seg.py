@@ -6,7 +6,7 @@ import gdstk
 import numpy
 
 from cells.seg import FILLER, PAD, net_name, row
-from layout.devices import METALS
+from layout.devices import METALS, write_gds
 from tech.kitfiles import KitError, default_pdk_root
 from tech.read_rules import MissingEntry, load as load_rules
 
@@ -51,9 +51,7 @@ def segment(cell_name, own_gds, kit_gds, tech):
             top.add(gdstk.Label(net, tuple(point), layer=text_layer[0], texttype=text_layer[1]))
         x += width[name]
 
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(top, *top.dependencies(True))
-    return library
+    return [top, *top.dependencies(True)]
 
 
 def metal_layers(tech):
@@ -114,11 +112,7 @@ def main(argv=None):
         for path in (own_gds, arguments.kit_gds):
             if not Path(path).is_file():
                 raise SegmentError(f"{path}: no such layout")
-        library = segment(arguments.cell, own_gds, arguments.kit_gds, load_rules(arguments.rules))
-        out.parent.mkdir(parents=True, exist_ok=True)
-        partial = out.with_name(out.name + ".partial")
-        library.write_gds(str(partial))
-        partial.replace(out)
+        write_gds(segment(arguments.cell, own_gds, arguments.kit_gds, load_rules(arguments.rules)), out)
     except (SegmentError, KitError, OSError) as error:
         print(f"seg: {error}", file=sys.stderr)
         return 1

@@ -2,12 +2,10 @@ import argparse
 import sys
 from pathlib import Path
 
-import gdstk
-
 from cells import ugs_drv4 as schematic
 from cells.netlist import NetlistError
 from layout.devices import (Box, Canvas, LayoutError, cut_array, diode, gate_cell, min_via_box, pad_box, switch,
-                            tap_ring, tap_strip, via_stack)
+                            tap_ring, tap_strip, via_stack, write_gds)
 from layout.padslot import draw_pad, draw_slot, load_templates
 from tech.kitfiles import KitError
 
@@ -472,13 +470,7 @@ def main(argv=None):
     except (LayoutError, NetlistError, KitError, KeyError, ValueError, OSError) as error:
         print(f"ugs_drv4: {error}", file=sys.stderr)
         return 1
-    out = Path(arguments.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(canvas.cell)
-    partial = out.with_name(out.name + ".partial")
-    library.write_gds(str(partial))
-    partial.replace(out)
+    write_gds([canvas.cell], arguments.out)
     return 0
 
 

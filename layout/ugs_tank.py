@@ -2,11 +2,9 @@ import argparse
 import sys
 from pathlib import Path
 
-import gdstk
-
 from cells import ugs_tank as schematic
 from cells.netlist import NetlistError
-from layout.devices import Box, Canvas, LayoutError, cut_array, tap_strip, tap_width, via_stack
+from layout.devices import Box, Canvas, LayoutError, cut_array, tap_strip, tap_width, via_stack, write_gds
 from layout.padslot import bands_by_net, draw_slot, load_templates
 from tech.kitfiles import KitError
 
@@ -166,13 +164,7 @@ def main(argv=None):
     except (LayoutError, NetlistError, KitError, KeyError, ValueError, OSError) as error:
         print(f"ugs_tank: {error}", file=sys.stderr)
         return 1
-    out = Path(arguments.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(canvas.cell)
-    partial = out.with_name(out.name + ".partial")
-    library.write_gds(str(partial))
-    partial.replace(out)
+    write_gds([canvas.cell], arguments.out)
     return 0
 
 

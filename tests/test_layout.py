@@ -8,22 +8,11 @@ import pytest
 from layout.devices import Box, Canvas, LayoutError, contacts, cut_array, cut_positions, via
 from layout.ugs_drv4 import Router
 from support import expect_failure as support_failure, run_module, sizes_with
-from tech import read_io_lef, read_rules
 
 ROOT = Path(__file__).resolve().parents[1]
 RULES = ROOT / "tech" / "rules.toml"
 PADRING = ROOT / "tech" / "padring.toml"
 SIZES = ROOT / "cells" / "ugs_drv4.toml"
-
-
-@pytest.fixture(scope="module")
-def tech():
-    return read_rules.load(RULES)
-
-
-@pytest.fixture(scope="module")
-def slot():
-    return read_io_lef.load(PADRING)
 
 
 @pytest.fixture(scope="module")

@@ -37,19 +37,17 @@ def test_garbled_product_fails():
         product("1.5E-15*x")
 
 
-def test_missing_edge_term_fails(tmp_path):
-    models = kit_copy(tmp_path)
-    path = models / "capacitors_mod.lib"
-    path.write_text(path.read_text().replace("CJSW=", "CJSX="))
-    with pytest.raises(MimError, match="CJSW"):
-        cap_density("tt", tmp_path)
-
-
-def test_missing_corner_section_fails(tmp_path):
-    models = kit_copy(tmp_path)
-    path = models / "cornerCAP.lib"
-    path.write_text(path.read_text().replace(".LIB cap_typ\n", ".LIB cap_other\n"))
-    with pytest.raises(MimError, match="no section cap_typ"):
+@pytest.mark.parametrize("name, old, new, words", [
+    ("cornerCAP.lib", ".param cap_carea = 1.5E-15", ".param cap_carea = one", "cap_carea"),
+    ("capacitors_mod.lib", "CJSW=", "CJSX=", "CJSW"),
+    ("cornerCAP.lib", ".LIB cap_typ\n", ".LIB cap_other\n", "no section cap_typ"),
+])
+def test_garbled_kit_file_fails(tmp_path, name, old, new, words):
+    path = kit_copy(tmp_path) / name
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    with pytest.raises(MimError, match=words):
         cap_density("tt", tmp_path)
 
 

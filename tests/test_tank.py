@@ -7,7 +7,7 @@ import pytest
 from cells import ugs_tank
 from cells.netlist import NetlistError, load_sizes
 from support import expect_failure as support_failure, load_config, run_bench, run_module
-from tech import mim, read_io_lef, read_rules
+from tech import mim
 from tech.corners import corner
 from tech.kitfiles import default_pdk_root, kit_file
 
@@ -15,8 +15,6 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 SIZES = ROOT / "cells" / "ugs_tank.toml"
 CDL = ROOT / "cells" / "ugs_tank.cdl"
-RULES = ROOT / "tech" / "rules.toml"
-PADRING = ROOT / "tech" / "padring.toml"
 CONFIG = ROOT / "signoff" / "ugstair.toml"
 IDEAL = CASES / "tank_ideal.sp"
 PORT_MISSING = CASES / "tank_port_missing.sp"
@@ -168,16 +166,6 @@ def test_floor_row_missing_fails(tmp_path):
 
 
 # layout
-
-@pytest.fixture(scope="module")
-def tech():
-    return read_rules.load(RULES)
-
-
-@pytest.fixture(scope="module")
-def slot():
-    return read_io_lef.load(PADRING)
-
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):

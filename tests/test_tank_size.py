@@ -1,15 +1,10 @@
-import shutil
-from pathlib import Path
-
 import pytest
 
 from studies.tank_size import (Row, StudyError, cap_density, device_check, device_pf, least_slots, main, slot_rows,
                                sweep, tank_plan)
 from support import ROOT
-from tech.kitfiles import default_pdk_root
 
 RESULTS = ROOT / "doc" / "studies" / "tank_size_results.rst"
-KIT_MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 TT = (1.5, 0.04)
 
 
@@ -17,11 +12,6 @@ def test_study_rebuilds_its_committed_results(tmp_path):
     out = tmp_path / "tank_size_results.rst"
     assert main(["--work", str(tmp_path / "work"), "--results", str(out)]) == 0
     assert out.read_text() == RESULTS.read_text()
-
-
-def test_density_of_the_kit_corners():
-    assert cap_density("tt") == pytest.approx(TT)
-    assert cap_density("ss") == pytest.approx((1.1 * 1.5, 0.04))
 
 
 def test_rows_under_the_bands_by_hand():
@@ -82,30 +72,9 @@ def test_sweep_rows_at_the_hand_point():
     assert row["extra"] == pytest.approx(3 / 13)
 
 
-def kit_copy(tmp_path):
-    models = tmp_path / KIT_MODELS
-    models.mkdir(parents=True)
-    for name in ("cornerCAP.lib", "capacitors_mod.lib"):
-        shutil.copy(Path(default_pdk_root()) / KIT_MODELS / name, models / name)
-    return models
-
-
-def test_garbled_corner_section_fails(tmp_path):
-    models = kit_copy(tmp_path)
-    path = models / "cornerCAP.lib"
-    path.write_text(path.read_text().replace(".param cap_carea = 1.5E-15", ".param cap_carea = one"))
-    with pytest.raises(StudyError, match="cap_carea"):
-        cap_density("tt", tmp_path)
-
-
 def test_missing_kit_fails(tmp_path):
     with pytest.raises(StudyError, match="kit ihp-sg13g2 not installed"):
         cap_density("tt", tmp_path)
-
-
-def test_unknown_corner_fails():
-    with pytest.raises(StudyError, match="no corner 'ff'"):
-        cap_density("ff")
 
 
 def test_padring_without_plate_bands_fails(tmp_path):
