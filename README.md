@@ -18,7 +18,7 @@ On a fresh machine of this project's kind, from the repository's root:
 
 | command | does |
 |---|---|
-| `make` | builds every cell that exists (GDS, LEF, schematic, tables), extracts and runs the sign-off |
+| `make` | builds every cell that exists (GDS, LEF, schematic, tables) and its abutment row, extracts and runs the sign-off |
 | `make test` | builds, runs pytest and `signoff run signoff/ugstair.toml` |
 | `make studies` | runs the switch quality, ideal-switch, tank size, switch-width and driver energy studies, rewrites their results under `doc/studies/`, `model/gate.toml` and the swept sizes in `cells/ugs_drv4.toml` with the views made from them, and prints the energy model's E_cycle for the drawn sizes of ugs_drv4 |
 
