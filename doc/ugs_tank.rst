@@ -22,7 +22,7 @@ Ports
      - Function
    * - t1, t2, t3
      - inout
-     - Metal2, 2.1 by 5.58 um, in the band gap at y = 60.24 to 65.76 um, at x = 52.31, 148.95 and 245.59 um
+     - Metal2, 2.1 by 5.52 um, in the band gap at y = 60.24 to 65.76 um, at x = 52.31, 148.95 and 245.59 um
      - tank levels 1 to 3, the one contact of each level
    * - iovdd, iovss, vdd, vss
      - power

@@ -17,7 +17,7 @@ EDGE_CLEARANCE = 1.0
 TIE_INSET = 2.0
 
 
-def plate_rows(canvas, slot):
+def plate_rows(slot):
     """Runs of Metal5 iovss and iovdd bands of one net, from the pad side up, each a row of plates."""
     bands = sorted((y0, y1, net) for net, found in bands_by_net(slot).items() if net in ("iovss", "iovdd")
                    for layer, y0, y1 in found if layer == PLATE)
@@ -81,7 +81,7 @@ def build(tech, slot, tank):
     canvas = Canvas(tech, "ugs_tank")
     rule = canvas.rule
     edge = edge_width(canvas)
-    rows = plate_rows(canvas, slot)
+    rows = plate_rows(slot)
     if len(rows) < 2:
         raise LayoutError("the template gives one plate row, so no band gap lies between rows for the level stacks")
     band_layers = {net: {layer for layer, _, _ in found} for net, found in bands_by_net(slot).items()}
@@ -146,7 +146,7 @@ def build(tech, slot, tank):
     for x in (TIE_INSET, width - TIE_INSET - tie):
         strip = tap_strip(canvas, Box(x, low + TIE_INSET, x + tie, high - TIE_INSET), "ptap")
         metal = strip.grown(-rule("Cnt_c") + rule("M1_c1"))
-        via_stack(canvas, Box(metal.x0, metal.y0, metal.x1, metal.y1), "Metal1", "Metal3")
+        via_stack(canvas, metal, "Metal1", "Metal3")
     return canvas
 
 
