@@ -44,6 +44,29 @@ def load_config(path):
     return read_config(path)
 
 
+def limit(figure, bound, corner=None):
+    """The specification's bound on a figure, at one corner where rows differ by corner."""
+    rows = [
+        row for row in load_config(CONFIG).get("spec", [])
+        if row.get("figure") == figure and bound in row and (corner is None or corner in row.get("corners", [corner]))
+    ]
+    assert len(rows) == 1, f"{figure}: {len(rows)} rows with a {bound} for corner {corner}"
+    return rows[0][bound]
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def build_layout(module, folder, name):
+    """A layout generator run into an empty folder, which must hold its GDS and nothing else."""
+    result = run_module(module, "--out", str(folder / name))
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+    assert [path.name for path in folder.iterdir()] == [name]
+    return folder / name
+
+
 def supplies(corner):
     """The supplies that signoff sets at a corner of the specification."""
     entry = [row for row in load_config(CONFIG)["corner"] if row["name"] == corner]

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from support import load_config, run_bench, supplies
+from support import limit, load_config, number, run_bench, supplies
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -35,19 +35,6 @@ FAST_RON = 10
 DRIVER_LOAD = 1e-15
 STEPS_PER_CYCLE = 8
 PAIR_HIGH = 10e-9
-
-
-def limit(figure, bound, corner=None):
-    rows = [
-        row for row in load_config(CONFIG).get("spec", [])
-        if row.get("figure") == figure and bound in row and (corner is None or corner in row.get("corners", [corner]))
-    ]
-    assert len(rows) == 1, f"{figure}: {len(rows)} rows with a {bound} for corner {corner}"
-    return rows[0][bound]
-
-
-def number(value):
-    return f"{value:.6g}"
 
 
 def gate_delays(dead_times):

@@ -7,7 +7,7 @@ import pytest
 
 from layout.devices import Box, Canvas, LayoutError, contacts, cut_array, cut_positions, via
 from layout.ugs_drv4 import Router
-from support import expect_failure as support_failure, run_module, sizes_with
+from support import build_layout, expect_failure as support_failure, run_module, sizes_with
 
 ROOT = Path(__file__).resolve().parents[1]
 RULES = ROOT / "tech" / "rules.toml"
@@ -17,12 +17,7 @@ SIZES = ROOT / "cells" / "ugs_drv4.toml"
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("build")
-    result = run_module("layout.ugs_drv4", "--out", str(folder / "ugs_drv4.gds"))
-    assert result.returncode == 0, result.stderr
-    assert result.stderr == ""
-    assert [path.name for path in folder.iterdir()] == ["ugs_drv4.gds"]
-    return folder / "ugs_drv4.gds"
+    return build_layout("layout.ugs_drv4", tmp_path_factory.mktemp("build"), "ugs_drv4.gds")
 
 
 @pytest.fixture(scope="module")

@@ -1,11 +1,9 @@
-import subprocess
-import sys
 from pathlib import Path
 
 import gdstk
 import pytest
 
-from support import expect_failure as support_failure, run_module
+from support import build_layout, expect_failure as support_failure, run_module
 from tech import read_rules
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -17,11 +15,7 @@ PAD_LAYERS = ["Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("build")
-    result = subprocess.run([sys.executable, "-m", "layout.ugs_drv4", "--out", str(folder / "ugs_drv4.gds")],
-                            cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    return folder / "ugs_drv4.gds"
+    return build_layout("layout.ugs_drv4", tmp_path_factory.mktemp("build"), "ugs_drv4.gds")
 
 
 @pytest.fixture(scope="module")

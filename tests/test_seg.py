@@ -7,7 +7,7 @@ import pytest
 
 from cells.seg import FILLER, ORDER, OWN, PAD, RING, row
 from layout.devices import METALS
-from support import expect_failure as support_failure, load_config, run_bench, run_module, supplies
+from support import expect_failure as support_failure, limit, load_config, number, run_bench, run_module, supplies
 from tech.kitfiles import default_pdk_root
 from tech.read_rules import load as load_rules
 
@@ -283,16 +283,6 @@ def test_config_lists_the_row(cell):
 
 
 # DC benches on stand-ins
-
-def limit(figure, bound):
-    rows = [row for row in load_config(CONFIG).get("spec", []) if row.get("figure") == figure and bound in row]
-    assert len(rows) == 1, f"{figure}: {len(rows)} rows with a {bound}"
-    return rows[0][bound]
-
-
-def number(value):
-    return f"{value:.6g}"
-
 
 def run_dc(bench, stand_in, folder, **parameters):
     return run_bench(bench, stand_in, folder, analysis="DC", **parameters)

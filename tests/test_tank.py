@@ -6,7 +6,7 @@ import pytest
 
 from cells import ugs_tank
 from cells.netlist import NetlistError, load_sizes
-from support import expect_failure as support_failure, load_config, run_bench, run_module
+from support import build_layout, expect_failure as support_failure, limit, run_bench, run_module, supplies
 from tech import mim
 from tech.corners import corner
 from tech.kitfiles import default_pdk_root, kit_file
@@ -15,7 +15,6 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 SIZES = ROOT / "cells" / "ugs_tank.toml"
 CDL = ROOT / "cells" / "ugs_tank.cdl"
-CONFIG = ROOT / "signoff" / "ugstair.toml"
 IDEAL = CASES / "tank_ideal.sp"
 PORT_MISSING = CASES / "tank_port_missing.sp"
 PORTS = ["t1", "t2", "t3", "iovdd", "iovss", "vdd", "vss"]
@@ -25,9 +24,7 @@ CAP_TYP = (1.5, 0.04)
 
 
 def floor():
-    rows = [row for row in load_config(CONFIG)["spec"] if row["name"] == "tank_level"]
-    assert len(rows) == 1
-    return rows[0]["min"]
+    return limit("tank.min_level_pf", "min")
 
 
 def sizes_text(**levels):
@@ -169,12 +166,7 @@ def test_floor_row_missing_fails(tmp_path):
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("tank")
-    result = run_module("layout.ugs_tank", "--out", str(folder / "ugs_tank.gds"))
-    assert result.returncode == 0, result.stderr
-    assert result.stderr == ""
-    assert [path.name for path in folder.iterdir()] == ["ugs_tank.gds"]
-    return folder / "ugs_tank.gds"
+    return build_layout("layout.ugs_tank", tmp_path_factory.mktemp("tank"), "ugs_tank.gds")
 
 
 @pytest.fixture(scope="module")
@@ -364,8 +356,7 @@ def test_bench_counts_a_capacitance_between_levels_in_both(tmp_path):
 
 
 def test_bench_at_the_slow_corner_supplies(tmp_path):
-    entry = [row for row in load_config(CONFIG)["corner"] if row["name"] == "ss"][0]
-    figures, run = run_bench("tank", IDEAL, tmp_path, vdd=entry["vdd"], vddio=entry["params"]["vddio"])
+    figures, run = run_bench("tank", IDEAL, tmp_path, **supplies("ss"))
     assert run.returncode == 0, run.stderr
     assert figures["min_level_pf"] == pytest.approx(15.5, rel=1e-3)
 
