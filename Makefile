@@ -8,6 +8,7 @@ CDL = $(CELLS:%=build/cells/%.cdl)
 SEGMENTS = $(CELLS:%=build/seg/seg_%.gds)
 SEGMENT_CDL = $(CELLS:%=build/cells/seg_%.cdl)
 TABLES = build/tech/rules.toml build/tech/padring.toml
+STEP = build/benches/step_period.inc
 LAYOUT_SOURCES = layout/devices.py layout/padslot.py tech/rules.toml tech/padring.toml tech/mim.py
 
 .PHONY: all gds lef schematic tables segments extract signoff test pytest views tech studies clean
@@ -18,7 +19,7 @@ gds: $(GDS)
 
 lef: $(LEF)
 
-schematic: $(CDL)
+schematic: $(CDL) $(STEP)
 
 tables: $(TABLES)
 
@@ -41,6 +42,10 @@ build/lef/%.lef: build/gds/%.gds layout/lef.py cells/%.cdl
 build/cells/%.cdl: cells/%.py cells/%.toml cells/netlist.py tech/mim.py
 	@mkdir -p $(@D)
 	$(PYTHON) -m cells.$* --out $@
+
+build/benches/step_period.inc: benches/step_period.py cells/ugs_drv4.py cells/ugs_drv4.toml signoff/ugstair.limits.toml
+	@mkdir -p $(@D)
+	$(PYTHON) -m benches.step_period --out $@
 
 build/tech/rules.toml: tech/read_rules.py
 	@mkdir -p $(@D)
@@ -68,6 +73,7 @@ test: gds lef schematic tables segments
 views: lef schematic segments
 	cp $(LEF) lef/
 	cp $(CDL) $(SEGMENT_CDL) cells/
+	cp $(STEP) benches/
 
 # rewrite the studies' committed results and the swept sizes with their views, then print E_cycle of the drawn sizes
 studies:

@@ -7,9 +7,9 @@ ugs_drv4 supply energy bench
 * Keep the maximum step at 500 ps. The kit's pad diodes stall the transient with 50 ps and less at ss, so 100 ps runs with little margin.
 .param max_step=500p
 
-* Selects change every sequencer step: 2.5 ns at tt, and 1.5 times that at ss until ugs_seq4 is
-* measured. The corner is told by its VDDIO, 3.3 V at tt and 3.0 V at ss.
-.param hold={vddio > 3.15 ? 2.5n : 3.75n}
+* The selects change every sequencer step.
+.include benches/step_period.inc
+.param hold={step_period}
 
 * supplies
 Viovss iovss 0 0

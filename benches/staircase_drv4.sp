@@ -7,21 +7,27 @@ ugs_drv4 staircase bench
 * Keep the maximum step at 500 ps. The kit's pad diodes stall the transient with 50 ps and less at ss, so 100 ps runs with little margin.
 .param max_step=500p
 
-* Selects change every sequencer step: 2.5 ns at tt, and 1.5 times that at ss until ugs_seq4 is
-* measured. The corner is told by its VDDIO, 3.3 V at tt and 3.0 V at ss.
-.param hold={vddio > 3.15 ? 2.5n : 3.75n}
+* The selects change at the shortest step that the sequencer allows at each corner.
+.include benches/step_period.inc
+.param hold={shortest_step}
+
+* Each level is a tank of ctank on iovss, as ugs_out4 holds it, started at the level that the charge-sharing
+* model gives after a fall with the pad at iovss.
+.param ctank=15p
+.param ratio={ctank/cload}
 
 * A switch counts as conducting from a gate-source voltage of 0.3 V, well below the hv threshold.
 .param threshold=0.3
 
-* supplies and levels
+* supplies and tanks
 Viovdd iovdd 0 {vddio}
 Viovss iovss 0 0
 Vvdd vdd 0 {vdd}
 Vvss vss 0 0
-Vt1 t1 0 {step}
-Vt2 t2 0 {2*step}
-Vt3 t3 0 {3*step}
+Ct1 t1 iovss {ctank}
+Ct2 t2 iovss {ctank}
+Ct3 t3 iovss {ctank}
+.ic v(t1)={(ratio+1)/(4*ratio+1)*vddio} v(t2)={(2*ratio+1)/(4*ratio+1)*vddio} v(t3)={(3*ratio+1)/(4*ratio+1)*vddio}
 
 * selects up s0 to s4 and down to s0 every eight holds, each replaced by the next at the same instant
 Vs0 s0 0 PULSE({vddio} 0 {hold} {edge} {edge} {7*hold-edge} {8*hold})
@@ -36,133 +42,164 @@ Vs4 s4 0 PULSE(0 {vddio} {4*hold} {edge} {edge} {hold-edge} {8*hold})
 Xdut pad s0 s1 s2 s3 s4 t1 t2 t3 iovdd iovss vdd vss ugs_drv4
 Cload pad 0 {cload}
 
-* conducting switches
-Bconducting conducting 0 V=(v(xdut.g0)-v(iovss) > threshold) + (v(xdut.g1)-v(t1) > threshold)
-+ + (v(xdut.g2)-v(t2) > threshold) + (v(t3)-v(xdut.gb3) > threshold) + (v(iovdd)-v(xdut.gb4) > threshold)
+* gate-source voltage of each switch at its level, and the pad's gap to each level
+Bvgs0 vgs0 0 V=v(xdut.g0)-v(iovss)
+Bvgs1 vgs1 0 V=v(xdut.g1)-v(t1)
+Bvgs2 vgs2 0 V=v(xdut.g2)-v(t2)
+Bvgs3 vgs3 0 V=v(t3)-v(xdut.gb3)
+Bvgs4 vgs4 0 V=v(iovdd)-v(xdut.gb4)
+Bgap0 gap0 0 V=v(pad)-v(iovss)
+Bgap1 gap1 0 V=v(pad)-v(t1)
+Bgap2 gap2 0 V=v(pad)-v(t2)
+Bgap3 gap3 0 V=v(pad)-v(t3)
+Bgap4 gap4 0 V=v(pad)-v(iovdd)
 
-* Transitions 1 to 8 warm the pad up. Steps 9 to 24 are the two measured cycles, and transition
-* 25 ends the last of them.
+* conducting switches, and the pad pushed 100 V out of reach of the max and min while one conducts
+Bconducting conducting 0 V=(v(vgs0) > threshold) + (v(vgs1) > threshold) + (v(vgs2) > threshold)
++ + (v(vgs3) > threshold) + (v(vgs4) > threshold)
+Bhigh pad_high 0 V=v(pad)-100*(v(conducting) > 0.5)
+Blow pad_low 0 V=v(pad)+100*(v(conducting) > 0.5)
+
+* Transitions 1 to 8 warm the tanks and the pad up. Steps 9 to 24 are the two measured cycles, and
+* transition 25 ends the last of them.
 .tran 10p {26*hold} 0 {max_step}
 
-* Each transition is timed as in the dead time bench. The pad is read where the outgoing switch stops
-* conducting, and its highest and lowest values while no switch conducts are read up to the next
-* transition. Time points with a switch conducting are pushed 100 V out of reach of the max and min.
+* Each transition is timed as in the dead time bench. The pad and its gap to the outgoing switch's level are
+* read where that switch stops conducting, and the pad's highest and lowest values while no switch conducts
+* are read up to the next transition.
 
 * s0 to s1
-.meas tran off9 when par('v(xdut.g0)-v(iovss)')={threshold} fall=1 td={9*hold}
-.meas tran pad9 find v(pad) when par('v(xdut.g0)-v(iovss)')={threshold} fall=1 td={9*hold}
-.meas tran on9 when par('v(xdut.g1)-v(t1)')={threshold} rise=1 td={9*hold}
-.meas tran high9 max par('v(pad)-100*(v(conducting) > 0.5)') from={9*hold} to={10*hold}
-.meas tran low9 min par('v(pad)+100*(v(conducting) > 0.5)') from={9*hold} to={10*hold}
+.meas tran off9 when v(vgs0)={threshold} fall=1 td={9*hold}
+.meas tran pad9 find v(pad) when v(vgs0)={threshold} fall=1 td={9*hold}
+.meas tran gap9 find v(gap0) when v(vgs0)={threshold} fall=1 td={9*hold}
+.meas tran on9 when v(vgs1)={threshold} rise=1 td={9*hold}
+.meas tran high9 max v(pad_high) from={9*hold} to={10*hold}
+.meas tran low9 min v(pad_low) from={9*hold} to={10*hold}
 
 * s1 to s2
-.meas tran off10 when par('v(xdut.g1)-v(t1)')={threshold} fall=1 td={10*hold}
-.meas tran pad10 find v(pad) when par('v(xdut.g1)-v(t1)')={threshold} fall=1 td={10*hold}
-.meas tran on10 when par('v(xdut.g2)-v(t2)')={threshold} rise=1 td={10*hold}
-.meas tran high10 max par('v(pad)-100*(v(conducting) > 0.5)') from={10*hold} to={11*hold}
-.meas tran low10 min par('v(pad)+100*(v(conducting) > 0.5)') from={10*hold} to={11*hold}
+.meas tran off10 when v(vgs1)={threshold} fall=1 td={10*hold}
+.meas tran pad10 find v(pad) when v(vgs1)={threshold} fall=1 td={10*hold}
+.meas tran gap10 find v(gap1) when v(vgs1)={threshold} fall=1 td={10*hold}
+.meas tran on10 when v(vgs2)={threshold} rise=1 td={10*hold}
+.meas tran high10 max v(pad_high) from={10*hold} to={11*hold}
+.meas tran low10 min v(pad_low) from={10*hold} to={11*hold}
 
 * s2 to s3
-.meas tran off11 when par('v(xdut.g2)-v(t2)')={threshold} fall=1 td={11*hold}
-.meas tran pad11 find v(pad) when par('v(xdut.g2)-v(t2)')={threshold} fall=1 td={11*hold}
-.meas tran on11 when par('v(t3)-v(xdut.gb3)')={threshold} rise=1 td={11*hold}
-.meas tran high11 max par('v(pad)-100*(v(conducting) > 0.5)') from={11*hold} to={12*hold}
-.meas tran low11 min par('v(pad)+100*(v(conducting) > 0.5)') from={11*hold} to={12*hold}
+.meas tran off11 when v(vgs2)={threshold} fall=1 td={11*hold}
+.meas tran pad11 find v(pad) when v(vgs2)={threshold} fall=1 td={11*hold}
+.meas tran gap11 find v(gap2) when v(vgs2)={threshold} fall=1 td={11*hold}
+.meas tran on11 when v(vgs3)={threshold} rise=1 td={11*hold}
+.meas tran high11 max v(pad_high) from={11*hold} to={12*hold}
+.meas tran low11 min v(pad_low) from={11*hold} to={12*hold}
 
 * s3 to s4
-.meas tran off12 when par('v(t3)-v(xdut.gb3)')={threshold} fall=1 td={12*hold}
-.meas tran pad12 find v(pad) when par('v(t3)-v(xdut.gb3)')={threshold} fall=1 td={12*hold}
-.meas tran on12 when par('v(iovdd)-v(xdut.gb4)')={threshold} rise=1 td={12*hold}
-.meas tran high12 max par('v(pad)-100*(v(conducting) > 0.5)') from={12*hold} to={13*hold}
-.meas tran low12 min par('v(pad)+100*(v(conducting) > 0.5)') from={12*hold} to={13*hold}
+.meas tran off12 when v(vgs3)={threshold} fall=1 td={12*hold}
+.meas tran pad12 find v(pad) when v(vgs3)={threshold} fall=1 td={12*hold}
+.meas tran gap12 find v(gap3) when v(vgs3)={threshold} fall=1 td={12*hold}
+.meas tran on12 when v(vgs4)={threshold} rise=1 td={12*hold}
+.meas tran high12 max v(pad_high) from={12*hold} to={13*hold}
+.meas tran low12 min v(pad_low) from={12*hold} to={13*hold}
 
 * s4 to s3
-.meas tran off13 when par('v(iovdd)-v(xdut.gb4)')={threshold} fall=1 td={13*hold}
-.meas tran pad13 find v(pad) when par('v(iovdd)-v(xdut.gb4)')={threshold} fall=1 td={13*hold}
-.meas tran on13 when par('v(t3)-v(xdut.gb3)')={threshold} rise=1 td={13*hold}
-.meas tran high13 max par('v(pad)-100*(v(conducting) > 0.5)') from={13*hold} to={14*hold}
-.meas tran low13 min par('v(pad)+100*(v(conducting) > 0.5)') from={13*hold} to={14*hold}
+.meas tran off13 when v(vgs4)={threshold} fall=1 td={13*hold}
+.meas tran pad13 find v(pad) when v(vgs4)={threshold} fall=1 td={13*hold}
+.meas tran gap13 find v(gap4) when v(vgs4)={threshold} fall=1 td={13*hold}
+.meas tran on13 when v(vgs3)={threshold} rise=1 td={13*hold}
+.meas tran high13 max v(pad_high) from={13*hold} to={14*hold}
+.meas tran low13 min v(pad_low) from={13*hold} to={14*hold}
 
 * s3 to s2
-.meas tran off14 when par('v(t3)-v(xdut.gb3)')={threshold} fall=1 td={14*hold}
-.meas tran pad14 find v(pad) when par('v(t3)-v(xdut.gb3)')={threshold} fall=1 td={14*hold}
-.meas tran on14 when par('v(xdut.g2)-v(t2)')={threshold} rise=1 td={14*hold}
-.meas tran high14 max par('v(pad)-100*(v(conducting) > 0.5)') from={14*hold} to={15*hold}
-.meas tran low14 min par('v(pad)+100*(v(conducting) > 0.5)') from={14*hold} to={15*hold}
+.meas tran off14 when v(vgs3)={threshold} fall=1 td={14*hold}
+.meas tran pad14 find v(pad) when v(vgs3)={threshold} fall=1 td={14*hold}
+.meas tran gap14 find v(gap3) when v(vgs3)={threshold} fall=1 td={14*hold}
+.meas tran on14 when v(vgs2)={threshold} rise=1 td={14*hold}
+.meas tran high14 max v(pad_high) from={14*hold} to={15*hold}
+.meas tran low14 min v(pad_low) from={14*hold} to={15*hold}
 
 * s2 to s1
-.meas tran off15 when par('v(xdut.g2)-v(t2)')={threshold} fall=1 td={15*hold}
-.meas tran pad15 find v(pad) when par('v(xdut.g2)-v(t2)')={threshold} fall=1 td={15*hold}
-.meas tran on15 when par('v(xdut.g1)-v(t1)')={threshold} rise=1 td={15*hold}
-.meas tran high15 max par('v(pad)-100*(v(conducting) > 0.5)') from={15*hold} to={16*hold}
-.meas tran low15 min par('v(pad)+100*(v(conducting) > 0.5)') from={15*hold} to={16*hold}
+.meas tran off15 when v(vgs2)={threshold} fall=1 td={15*hold}
+.meas tran pad15 find v(pad) when v(vgs2)={threshold} fall=1 td={15*hold}
+.meas tran gap15 find v(gap2) when v(vgs2)={threshold} fall=1 td={15*hold}
+.meas tran on15 when v(vgs1)={threshold} rise=1 td={15*hold}
+.meas tran high15 max v(pad_high) from={15*hold} to={16*hold}
+.meas tran low15 min v(pad_low) from={15*hold} to={16*hold}
 
 * s1 to s0
-.meas tran off16 when par('v(xdut.g1)-v(t1)')={threshold} fall=1 td={16*hold}
-.meas tran pad16 find v(pad) when par('v(xdut.g1)-v(t1)')={threshold} fall=1 td={16*hold}
-.meas tran on16 when par('v(xdut.g0)-v(iovss)')={threshold} rise=1 td={16*hold}
-.meas tran high16 max par('v(pad)-100*(v(conducting) > 0.5)') from={16*hold} to={17*hold}
-.meas tran low16 min par('v(pad)+100*(v(conducting) > 0.5)') from={16*hold} to={17*hold}
+.meas tran off16 when v(vgs1)={threshold} fall=1 td={16*hold}
+.meas tran pad16 find v(pad) when v(vgs1)={threshold} fall=1 td={16*hold}
+.meas tran gap16 find v(gap1) when v(vgs1)={threshold} fall=1 td={16*hold}
+.meas tran on16 when v(vgs0)={threshold} rise=1 td={16*hold}
+.meas tran high16 max v(pad_high) from={16*hold} to={17*hold}
+.meas tran low16 min v(pad_low) from={16*hold} to={17*hold}
 
 * s0 to s1
-.meas tran off17 when par('v(xdut.g0)-v(iovss)')={threshold} fall=1 td={17*hold}
-.meas tran pad17 find v(pad) when par('v(xdut.g0)-v(iovss)')={threshold} fall=1 td={17*hold}
-.meas tran on17 when par('v(xdut.g1)-v(t1)')={threshold} rise=1 td={17*hold}
-.meas tran high17 max par('v(pad)-100*(v(conducting) > 0.5)') from={17*hold} to={18*hold}
-.meas tran low17 min par('v(pad)+100*(v(conducting) > 0.5)') from={17*hold} to={18*hold}
+.meas tran off17 when v(vgs0)={threshold} fall=1 td={17*hold}
+.meas tran pad17 find v(pad) when v(vgs0)={threshold} fall=1 td={17*hold}
+.meas tran gap17 find v(gap0) when v(vgs0)={threshold} fall=1 td={17*hold}
+.meas tran on17 when v(vgs1)={threshold} rise=1 td={17*hold}
+.meas tran high17 max v(pad_high) from={17*hold} to={18*hold}
+.meas tran low17 min v(pad_low) from={17*hold} to={18*hold}
 
 * s1 to s2
-.meas tran off18 when par('v(xdut.g1)-v(t1)')={threshold} fall=1 td={18*hold}
-.meas tran pad18 find v(pad) when par('v(xdut.g1)-v(t1)')={threshold} fall=1 td={18*hold}
-.meas tran on18 when par('v(xdut.g2)-v(t2)')={threshold} rise=1 td={18*hold}
-.meas tran high18 max par('v(pad)-100*(v(conducting) > 0.5)') from={18*hold} to={19*hold}
-.meas tran low18 min par('v(pad)+100*(v(conducting) > 0.5)') from={18*hold} to={19*hold}
+.meas tran off18 when v(vgs1)={threshold} fall=1 td={18*hold}
+.meas tran pad18 find v(pad) when v(vgs1)={threshold} fall=1 td={18*hold}
+.meas tran gap18 find v(gap1) when v(vgs1)={threshold} fall=1 td={18*hold}
+.meas tran on18 when v(vgs2)={threshold} rise=1 td={18*hold}
+.meas tran high18 max v(pad_high) from={18*hold} to={19*hold}
+.meas tran low18 min v(pad_low) from={18*hold} to={19*hold}
 
 * s2 to s3
-.meas tran off19 when par('v(xdut.g2)-v(t2)')={threshold} fall=1 td={19*hold}
-.meas tran pad19 find v(pad) when par('v(xdut.g2)-v(t2)')={threshold} fall=1 td={19*hold}
-.meas tran on19 when par('v(t3)-v(xdut.gb3)')={threshold} rise=1 td={19*hold}
-.meas tran high19 max par('v(pad)-100*(v(conducting) > 0.5)') from={19*hold} to={20*hold}
-.meas tran low19 min par('v(pad)+100*(v(conducting) > 0.5)') from={19*hold} to={20*hold}
+.meas tran off19 when v(vgs2)={threshold} fall=1 td={19*hold}
+.meas tran pad19 find v(pad) when v(vgs2)={threshold} fall=1 td={19*hold}
+.meas tran gap19 find v(gap2) when v(vgs2)={threshold} fall=1 td={19*hold}
+.meas tran on19 when v(vgs3)={threshold} rise=1 td={19*hold}
+.meas tran high19 max v(pad_high) from={19*hold} to={20*hold}
+.meas tran low19 min v(pad_low) from={19*hold} to={20*hold}
 
 * s3 to s4
-.meas tran off20 when par('v(t3)-v(xdut.gb3)')={threshold} fall=1 td={20*hold}
-.meas tran pad20 find v(pad) when par('v(t3)-v(xdut.gb3)')={threshold} fall=1 td={20*hold}
-.meas tran on20 when par('v(iovdd)-v(xdut.gb4)')={threshold} rise=1 td={20*hold}
-.meas tran high20 max par('v(pad)-100*(v(conducting) > 0.5)') from={20*hold} to={21*hold}
-.meas tran low20 min par('v(pad)+100*(v(conducting) > 0.5)') from={20*hold} to={21*hold}
+.meas tran off20 when v(vgs3)={threshold} fall=1 td={20*hold}
+.meas tran pad20 find v(pad) when v(vgs3)={threshold} fall=1 td={20*hold}
+.meas tran gap20 find v(gap3) when v(vgs3)={threshold} fall=1 td={20*hold}
+.meas tran on20 when v(vgs4)={threshold} rise=1 td={20*hold}
+.meas tran high20 max v(pad_high) from={20*hold} to={21*hold}
+.meas tran low20 min v(pad_low) from={20*hold} to={21*hold}
 
 * s4 to s3
-.meas tran off21 when par('v(iovdd)-v(xdut.gb4)')={threshold} fall=1 td={21*hold}
-.meas tran pad21 find v(pad) when par('v(iovdd)-v(xdut.gb4)')={threshold} fall=1 td={21*hold}
-.meas tran on21 when par('v(t3)-v(xdut.gb3)')={threshold} rise=1 td={21*hold}
-.meas tran high21 max par('v(pad)-100*(v(conducting) > 0.5)') from={21*hold} to={22*hold}
-.meas tran low21 min par('v(pad)+100*(v(conducting) > 0.5)') from={21*hold} to={22*hold}
+.meas tran off21 when v(vgs4)={threshold} fall=1 td={21*hold}
+.meas tran pad21 find v(pad) when v(vgs4)={threshold} fall=1 td={21*hold}
+.meas tran gap21 find v(gap4) when v(vgs4)={threshold} fall=1 td={21*hold}
+.meas tran on21 when v(vgs3)={threshold} rise=1 td={21*hold}
+.meas tran high21 max v(pad_high) from={21*hold} to={22*hold}
+.meas tran low21 min v(pad_low) from={21*hold} to={22*hold}
 
 * s3 to s2
-.meas tran off22 when par('v(t3)-v(xdut.gb3)')={threshold} fall=1 td={22*hold}
-.meas tran pad22 find v(pad) when par('v(t3)-v(xdut.gb3)')={threshold} fall=1 td={22*hold}
-.meas tran on22 when par('v(xdut.g2)-v(t2)')={threshold} rise=1 td={22*hold}
-.meas tran high22 max par('v(pad)-100*(v(conducting) > 0.5)') from={22*hold} to={23*hold}
-.meas tran low22 min par('v(pad)+100*(v(conducting) > 0.5)') from={22*hold} to={23*hold}
+.meas tran off22 when v(vgs3)={threshold} fall=1 td={22*hold}
+.meas tran pad22 find v(pad) when v(vgs3)={threshold} fall=1 td={22*hold}
+.meas tran gap22 find v(gap3) when v(vgs3)={threshold} fall=1 td={22*hold}
+.meas tran on22 when v(vgs2)={threshold} rise=1 td={22*hold}
+.meas tran high22 max v(pad_high) from={22*hold} to={23*hold}
+.meas tran low22 min v(pad_low) from={22*hold} to={23*hold}
 
 * s2 to s1
-.meas tran off23 when par('v(xdut.g2)-v(t2)')={threshold} fall=1 td={23*hold}
-.meas tran pad23 find v(pad) when par('v(xdut.g2)-v(t2)')={threshold} fall=1 td={23*hold}
-.meas tran on23 when par('v(xdut.g1)-v(t1)')={threshold} rise=1 td={23*hold}
-.meas tran high23 max par('v(pad)-100*(v(conducting) > 0.5)') from={23*hold} to={24*hold}
-.meas tran low23 min par('v(pad)+100*(v(conducting) > 0.5)') from={23*hold} to={24*hold}
+.meas tran off23 when v(vgs2)={threshold} fall=1 td={23*hold}
+.meas tran pad23 find v(pad) when v(vgs2)={threshold} fall=1 td={23*hold}
+.meas tran gap23 find v(gap2) when v(vgs2)={threshold} fall=1 td={23*hold}
+.meas tran on23 when v(vgs1)={threshold} rise=1 td={23*hold}
+.meas tran high23 max v(pad_high) from={23*hold} to={24*hold}
+.meas tran low23 min v(pad_low) from={23*hold} to={24*hold}
 
 * s1 to s0
-.meas tran off24 when par('v(xdut.g1)-v(t1)')={threshold} fall=1 td={24*hold}
-.meas tran pad24 find v(pad) when par('v(xdut.g1)-v(t1)')={threshold} fall=1 td={24*hold}
-.meas tran on24 when par('v(xdut.g0)-v(iovss)')={threshold} rise=1 td={24*hold}
-.meas tran high24 max par('v(pad)-100*(v(conducting) > 0.5)') from={24*hold} to={25*hold}
-.meas tran low24 min par('v(pad)+100*(v(conducting) > 0.5)') from={24*hold} to={25*hold}
+.meas tran off24 when v(vgs1)={threshold} fall=1 td={24*hold}
+.meas tran pad24 find v(pad) when v(vgs1)={threshold} fall=1 td={24*hold}
+.meas tran gap24 find v(gap1) when v(vgs1)={threshold} fall=1 td={24*hold}
+.meas tran on24 when v(vgs0)={threshold} rise=1 td={24*hold}
+.meas tran high24 max v(pad_high) from={24*hold} to={25*hold}
+.meas tran low24 min v(pad_low) from={24*hold} to={25*hold}
 
 * s0 to s1
-.meas tran off25 when par('v(xdut.g0)-v(iovss)')={threshold} fall=1 td={25*hold}
-.meas tran pad25 find v(pad) when par('v(xdut.g0)-v(iovss)')={threshold} fall=1 td={25*hold}
+.meas tran off25 when v(vgs0)={threshold} fall=1 td={25*hold}
+.meas tran pad25 find v(pad) when v(vgs0)={threshold} fall=1 td={25*hold}
+.meas tran gap25 find v(gap0) when v(vgs0)={threshold} fall=1 td={25*hold}
 
 * dead time of each transition
 .meas tran dead9_ps param='(on9-off9)*1e12'
@@ -182,23 +219,23 @@ Bconducting conducting 0 V=(v(xdut.g0)-v(iovss) > threshold) + (v(xdut.g1)-v(t1)
 .meas tran dead23_ps param='(on23-off23)*1e12'
 .meas tran dead24_ps param='(on24-off24)*1e12'
 
-* miss of each step as its switch stops conducting
-.meas tran miss9 param='abs(pad10-1*step)/step'
-.meas tran miss10 param='abs(pad11-2*step)/step'
-.meas tran miss11 param='abs(pad12-3*step)/step'
-.meas tran miss12 param='abs(pad13-4*step)/step'
-.meas tran miss13 param='abs(pad14-3*step)/step'
-.meas tran miss14 param='abs(pad15-2*step)/step'
-.meas tran miss15 param='abs(pad16-1*step)/step'
-.meas tran miss16 param='abs(pad17-0*step)/step'
-.meas tran miss17 param='abs(pad18-1*step)/step'
-.meas tran miss18 param='abs(pad19-2*step)/step'
-.meas tran miss19 param='abs(pad20-3*step)/step'
-.meas tran miss20 param='abs(pad21-4*step)/step'
-.meas tran miss21 param='abs(pad22-3*step)/step'
-.meas tran miss22 param='abs(pad23-2*step)/step'
-.meas tran miss23 param='abs(pad24-1*step)/step'
-.meas tran miss24 param='abs(pad25-0*step)/step'
+* miss of each step against its level's own voltage as its switch stops conducting
+.meas tran miss9 param='abs(gap10)/step'
+.meas tran miss10 param='abs(gap11)/step'
+.meas tran miss11 param='abs(gap12)/step'
+.meas tran miss12 param='abs(gap13)/step'
+.meas tran miss13 param='abs(gap14)/step'
+.meas tran miss14 param='abs(gap15)/step'
+.meas tran miss15 param='abs(gap16)/step'
+.meas tran miss16 param='abs(gap17)/step'
+.meas tran miss17 param='abs(gap18)/step'
+.meas tran miss18 param='abs(gap19)/step'
+.meas tran miss19 param='abs(gap20)/step'
+.meas tran miss20 param='abs(gap21)/step'
+.meas tran miss21 param='abs(gap22)/step'
+.meas tran miss22 param='abs(gap23)/step'
+.meas tran miss23 param='abs(gap24)/step'
+.meas tran miss24 param='abs(gap25)/step'
 
 * move of the floating pad after each transition
 * The move is read at the run's own time points, so it follows the maximum step. A switch that

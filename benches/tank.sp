@@ -1,7 +1,8 @@
 ugs_tank level capacitance
 
 .param vdd=1.2 vddio=3.3 cload=5p
-.param period=2.5n
+.include benches/step_period.inc
+.param period={step_period}
 .param rise={vddio/4}
 .param max_step=500p
 

@@ -1,4 +1,5 @@
 import argparse
+import math
 from pathlib import Path
 
 from cells.netlist import (BODY, MODELS, NetlistError, check_keys, fail, inverter, load_sizes, nand, number,
@@ -12,12 +13,16 @@ LEVELS = 4
 DIODE = {"w": 1.26, "l": 27.78}
 # The gate cell drawn with 0.3 um fingers failed LVS, so no finger below the narrowest that passed is taken.
 LEAST_FINGER = 0.5
+STEP_KEYS = ["period_ns", "slow_ratio", "tolerance"]
+# whether a corner takes the slow step period
+CORNER_RATIOS = {"tt": False, "ss": True}
 
 
 class Drv4:
     def __init__(self, sizes):
         self.sizes = sizes
-        check_keys(sizes, ["switch", "driver", "logic", "gate"], "sizes")
+        check_keys(sizes, ["switch", "driver", "logic", "gate", "step"], "sizes")
+        self.step = read_step(sizes)
         self.switches = self.read_switches()
         self.length = number(sizes.get("logic", {}), "l", "logic")
         self.driver_gates = {switch["index"]: [] for switch in self.switches}
@@ -171,6 +176,35 @@ def gate_net(index, kind):
 
 def fail_missing(where, key):
     raise NetlistError(f"{where}: missing parameter {key}")
+
+
+def read_step(sizes):
+    """The sequencer's step period at tt in seconds, the ratio of the ss period to it, and the share by which
+    the sequencer's step delay may miss the period."""
+    table = sizes.get("step")
+    if not isinstance(table, dict):
+        raise NetlistError("sizes: missing [step]")
+    check_keys(table, STEP_KEYS, "step")
+    values = {key: number(table, key, "step") for key in STEP_KEYS}
+    for key, value in values.items():
+        if not math.isfinite(value):
+            raise NetlistError(f"step: {key} must be finite, not {value!r}")
+    if values["slow_ratio"] < 1:
+        raise NetlistError(f"step: slow_ratio must be 1 or more, not {values['slow_ratio']!r}")
+    if values["tolerance"] >= 1:
+        raise NetlistError(f"step: tolerance must be below 1, not {values['tolerance']!r}")
+    return {"period": values["period_ns"] * 1e-9, "slow_ratio": values["slow_ratio"], "tolerance": values["tolerance"]}
+
+
+def step_period(step, corner):
+    """The step period in seconds at the typical or the slow corner."""
+    if corner not in CORNER_RATIOS:
+        raise NetlistError(f"no step period at corner {corner!r}, only at {', '.join(CORNER_RATIOS)}")
+    return step["period"] * (step["slow_ratio"] if CORNER_RATIOS[corner] else 1.0)
+
+
+def shortest_step(step, corner):
+    return step_period(step, corner) * (1 - step["tolerance"])
 
 
 def load(path=SIZES):

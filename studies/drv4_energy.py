@@ -5,6 +5,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from cells.netlist import NetlistError
+from cells.ugs_drv4 import SIZES, load, step_period
 from studies.report import rst_table
 from studies.spice import SpiceError, corner, model_lines, need, run
 from tech.corners import CornerError
@@ -34,8 +36,6 @@ GROUPS = {
     "go": "interlock",
 }
 
-# Selects change every sequencer step, 2.5 ns at tt and 1.5 times that at ss until ugs_seq4 is measured.
-STEP_SECONDS = {"tt": 2.5e-9, "ss": 3.75e-9}
 SEQUENCE = (0, 1, 2, 3, 4, 3, 2, 1)
 EDGE = 100e-12
 LOAD = 1e-15
@@ -286,10 +286,15 @@ def subckt(cell, name, metered):
 
 # testbench
 
+def step_seconds(corner_name):
+    try:
+        return step_period(load(SIZES).step, corner_name)
+    except NetlistError as error:
+        raise StudyError(str(error)) from None
+
+
 def timing(corner_name):
-    if corner_name not in STEP_SECONDS:
-        raise StudyError(f"no step time for corner {corner_name!r}")
-    step = STEP_SECONDS[corner_name]
+    step = step_seconds(corner_name)
     cycle = len(SEQUENCE) * step
     return step, cycle, WARMUP_CYCLES * cycle, (WARMUP_CYCLES + MEASURED_CYCLES) * cycle
 
@@ -412,7 +417,7 @@ def coupled(cell, figures):
 def table(label, corner_name, cell, figures):
     found = parts(cell, figures)
     total = found["total"]
-    step = STEP_SECONDS[corner_name]
+    step = step_seconds(corner_name)
     rows = [[name, f"{charge:.3f}", f"{100 * charge / total:.1f} %"] for name, charge in found.items()]
     return [
         f".. table:: ``{label}`` at {corner_name} (VDDIO {corner(corner_name)['vddio']:g} V, step "

@@ -14,6 +14,8 @@ FIGURE = re.compile(r"^(\w+)\s+=\s+(\S+)\s*$")
 # a bench's .meas line may add the instant or the window it read, as the sign-off reads it
 MEASURE = re.compile(r"^(\w+)\s+=\s+(\S+)(?:\s+(?:at|from|to)=\s*\S+)*\s*$")
 RUN_SECONDS = 600
+ROOT = Path(__file__).resolve().parents[1]
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 
 
 class SpiceError(Exception):
@@ -48,6 +50,25 @@ def spiceinit(pdk_root=None):
     except KitError as error:
         raise SpiceError(str(error)) from None
     return f"set num_threads=1\nosdi '{osdi}'\n"
+
+
+def bench_lines(path, root=ROOT):
+    """A bench deck's lines with each include of a project file given as an absolute path, as the sign-off
+    finds it from the project's root."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise SpiceError(f"{path}: no such bench") from None
+    lines = []
+    for line in text.splitlines():
+        match = INCLUDE.match(line.strip())
+        if match and not Path(match.group(1)).is_absolute():
+            target = Path(root) / match.group(1)
+            if not target.is_file():
+                raise SpiceError(f"{path}: no file {match.group(1)} to include")
+            line = f".include {target}"
+        lines.append(line)
+    return lines
 
 
 def run(deck, folder, name="deck", pdk_root=None, measures=False):

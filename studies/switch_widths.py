@@ -15,7 +15,7 @@ from layout.ugs_drv4 import build
 from model.energy import cell_energy
 from model.stepwise import ModelError
 from studies.report import rst_table
-from studies.spice import SpiceError, corner, model_lines, run
+from studies.spice import SpiceError, bench_lines, corner, model_lines, run
 from tech.corners import CONFIG, CornerError, read_config
 from tech.kitfiles import KitError, write_atomic
 
@@ -139,6 +139,7 @@ def dump_sizes(sizes):
     lines += ["", "[logic]", f"l = {number(sizes['logic']['l'])}"]
     for name, entry in sizes["gate"].items():
         lines += ["", f"[gate.{name}]"] + [f"{key} = {number(value)}" for key, value in entry.items()]
+    lines += ["", "[step]"] + [f"{key} = {number(value)}" for key, value in sizes["step"].items()]
     return "\n".join(lines) + "\n"
 
 
@@ -192,11 +193,10 @@ def bench_deck(bench, netlist, corner_name, parameters=None):
     """A bench deck run as the sign-off runs it: the corner's models ahead of the deck, its supplies after it.
 
     ngspice takes the last value a parameter is given, so the corner's supplies and any override come last."""
-    path = ROOT / "benches" / f"{bench}.sp"
     try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise StudyError(f"{path}: no such bench") from None
+        lines = bench_lines(ROOT / "benches" / f"{bench}.sp")
+    except SpiceError as error:
+        raise StudyError(str(error)) from None
     while lines and lines[-1].strip().lower() in ("", ".end"):
         lines.pop()
     settings = corner(corner_name)
@@ -228,7 +228,7 @@ def evaluate(candidates, periods=(), workers=JOBS, slow_energy=False):
     def one(item):
         folder, netlist, (bench, corner_name, hold) = item
         tag = "_".join(part for part in (bench, corner_name, hold) if part)
-        parameters = {"hold": hold} if hold else {}
+        parameters = {"step_period": hold} if hold else {}
         try:
             return item, run(bench_deck(bench, netlist.resolve(), corner_name, parameters), folder / tag, tag,
                              measures=True)

@@ -3,6 +3,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from studies.spice import bench_lines
 from tech.corners import read_config
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -74,9 +75,15 @@ def supplies(corner):
     return {"vdd": entry[0]["vdd"], "vddio": entry[0]["params"]["vddio"]}
 
 
-def run_bench(bench, stand_in, folder, analysis="Transient", **parameters):
-    """A bench deck run in ngspice on a stand-in, with its figures by name."""
-    lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+def run_bench(bench, stand_in, folder, analysis="Transient", edits=None, **parameters):
+    """A bench deck run in ngspice on a stand-in, with its figures by name.
+
+    edits replaces whole lines of the deck's copy, each of which must be there exactly once."""
+    lines = bench_lines(ROOT / "benches" / f"{bench}.sp")
+    for old, new in (edits or {}).items():
+        found = [index for index, line in enumerate(lines) if line == old]
+        assert len(found) == 1, f"{bench}: {len(found)} lines read {old!r}"
+        lines[found[0]] = new
     while lines and lines[-1].strip().lower() in ("", ".end"):
         lines.pop()
     lines.append(f".include {stand_in}")

@@ -4,6 +4,8 @@ from pathlib import Path
 
 import pytest
 
+from cells.ugs_drv4 import SIZES, load, shortest_step, step_period
+from model.stepwise import closed_form, residual, run_cycle
 from support import limit, load_config, number, run_bench, supplies
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -23,9 +25,16 @@ NEVER = "100n"
 # Without gates in the cell, a bench's probe of a gate is a node with nothing on it.
 GATE_PROBE_FLOATS = r"singular matrix:  check node xdut\.(g0|g1|g2|gb3|gb4)\n"
 
-# The decks tell the corner by its VDDIO. The step period at ss stays 1.5 times the typical one
-# until ugs_seq4 is measured.
-STEP_PERIOD = {"tt": 2.5e-9, "ss": 3.75e-9}
+STEP = load(SIZES).step
+# the deck's tanks replaced by ideal sources at i*VDDIO/4, for cases that test the measures alone
+IDEAL_LEVELS = {
+    "Ct1 t1 iovss {ctank}": "Vt1 t1 iovss {step}",
+    "Ct2 t2 iovss {ctank}": "Vt2 t2 iovss {2*step}",
+    "Ct3 t3 iovss {ctank}": "Vt3 t3 iovss {3*step}",
+    ".ic v(t1)={(ratio+1)/(4*ratio+1)*vddio} v(t2)={(2*ratio+1)/(4*ratio+1)*vddio} "
+    "v(t3)={(3*ratio+1)/(4*ratio+1)*vddio}": "",
+}
+TANK = 15e-12
 
 # The staircase decks select these levels from transition 0 on, and measure the steps that begin at
 # transitions 9 to 24.
@@ -88,7 +97,7 @@ def staircase_level(transition):
 
 
 def conduction_time(corner, on_delay=300e-12, off_delay=100e-12):
-    return STEP_PERIOD[corner] + off_delay - on_delay
+    return shortest_step(STEP, corner) + off_delay - on_delay
 
 
 def ron_for_miss(miss, corner="tt"):
@@ -101,8 +110,8 @@ def offset_over_step(step, offset, corner="tt"):
     # holds the pad, so the offset never lands in a dead time.
     return {
         "offset": number(offset),
-        "offset_from": number((step + 0.5) * STEP_PERIOD[corner]),
-        "offset_to": number((step + 1.5) * STEP_PERIOD[corner]),
+        "offset_from": number((step + 0.5) * shortest_step(STEP, corner)),
+        "offset_to": number((step + 1.5) * shortest_step(STEP, corner)),
     }
 
 
@@ -112,7 +121,7 @@ def kick_after(transition, move, corner="tt"):
     step = supplies(corner)["vddio"] / 4
     return {
         "kick_charge": number(move * step * corner_load(corner)),
-        "kick_at": number(transition * STEP_PERIOD[corner] + 200e-12),
+        "kick_at": number(transition * shortest_step(STEP, corner) + 200e-12),
         "kick_width": "100p",
     }
 
@@ -268,7 +277,7 @@ def test_deadtime_steps_at_the_step_period(tmp_path, corner):
     delays = gate_delays([300e-12] * 8)
     figures, run = run_bench("deadtime_drv4", IDEAL, tmp_path, max_step=FINE_STEP, **delays, **supplies(corner))
     assert run.returncode == 0, run.stderr
-    period = STEP_PERIOD[corner]
+    period = step_period(STEP, corner)
     steps = [(0, 1), (1, 2), (2, 3), (3, 4), (4, 3), (3, 2), (2, 1), (1, 0)]
     for transition, (before, after) in enumerate(steps, start=1):
         select_edge = transition * period + EDGE / 2
@@ -383,7 +392,7 @@ def test_interlock_grant_neither_conducts(tmp_path):
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_staircase_hand_calculation(tmp_path, corner):
-    figures, run = run_bench("staircase_drv4", IDEAL, tmp_path, max_step=FINE_STEP, ron=FAST_RON, ron2=330,
+    figures, run = run_bench("staircase_drv4", IDEAL, tmp_path, edits=IDEAL_LEVELS, max_step=FINE_STEP, ron=FAST_RON, ron2=330,
                              **supplies(corner))
     assert run.returncode == 0, run.stderr
     miss = math.exp(-conduction_time(corner) / (330 * corner_load(corner)))
@@ -398,14 +407,14 @@ def test_staircase_hand_calculation(tmp_path, corner):
 @pytest.mark.parametrize("margin", [-0.001, 0.001])
 def test_staircase_settle_just_past_the_limit(tmp_path, margin):
     bound = limit("staircase_drv4.settle_error", "max")
-    figures, _ = run_bench("staircase_drv4", IDEAL, tmp_path, max_step=FINE_STEP, ron=FAST_RON,
+    figures, _ = run_bench("staircase_drv4", IDEAL, tmp_path, edits=IDEAL_LEVELS, max_step=FINE_STEP, ron=FAST_RON,
                            ron2=number(ron_for_miss(bound + margin)))
     assert figures["settle_error"] == pytest.approx(bound + margin, abs=2e-4)
 
 
 @pytest.mark.parametrize("miss1, miss3", [(0.04, 0.02), (0.02, 0.04)])
 def test_staircase_larger_miss_is_picked(tmp_path, miss1, miss3):
-    figures, _ = run_bench("staircase_drv4", IDEAL, tmp_path, max_step=FINE_STEP, ron=FAST_RON,
+    figures, _ = run_bench("staircase_drv4", IDEAL, tmp_path, edits=IDEAL_LEVELS, max_step=FINE_STEP, ron=FAST_RON,
                            ron1=number(ron_for_miss(miss1)), ron3=number(ron_for_miss(miss3)))
     for step in MEASURED:
         expected = {1: miss1, 3: miss3}.get(staircase_level(step), 0.0)
@@ -415,7 +424,7 @@ def test_staircase_larger_miss_is_picked(tmp_path, miss1, miss3):
 
 @pytest.mark.parametrize("step", MEASURED)
 def test_staircase_worst_step_is_picked(tmp_path, step):
-    figures, _ = run_bench("staircase_drv4", IDEAL, tmp_path, max_step=FINE_STEP, ron=FAST_RON,
+    figures, _ = run_bench("staircase_drv4", IDEAL, tmp_path, edits=IDEAL_LEVELS, max_step=FINE_STEP, ron=FAST_RON,
                            **offset_over_step(step, 0.08))
     assert figures[f"miss{step}"] == pytest.approx(0.08, abs=1e-4)
     assert all(figures[f"miss{other}"] < 1e-4 for other in MEASURED if other != step)
@@ -425,7 +434,7 @@ def test_staircase_worst_step_is_picked(tmp_path, step):
 
 @pytest.mark.parametrize("switch", [1, 2, 3, 4])
 def test_staircase_switch_never_on(tmp_path, switch):
-    figures, _ = run_bench("staircase_drv4", IDEAL, tmp_path, max_step=FINE_STEP, **{f"on_delay{switch}": NEVER})
+    figures, _ = run_bench("staircase_drv4", IDEAL, tmp_path, edits=IDEAL_LEVELS, max_step=FINE_STEP, **{f"on_delay{switch}": NEVER})
     assert figures["settle_error"] is None
     assert figures["float_move"] is None
     assert figures["dead_ps"] is None
@@ -433,7 +442,7 @@ def test_staircase_switch_never_on(tmp_path, switch):
 
 def test_staircase_switch_never_stops(tmp_path):
     # Switch 0 is on from the start, so an off delay past the run keeps it conducting throughout.
-    figures, _ = run_bench("staircase_drv4", IDEAL, tmp_path, max_step=FINE_STEP, off_delay0=NEVER)
+    figures, _ = run_bench("staircase_drv4", IDEAL, tmp_path, edits=IDEAL_LEVELS, max_step=FINE_STEP, off_delay0=NEVER)
     assert figures["miss16"] is None and figures["miss24"] is None
     assert figures["settle_error"] is None
     assert figures["float_move"] is None
@@ -443,9 +452,9 @@ def test_staircase_switch_never_stops(tmp_path):
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_staircase_steps_at_the_step_period(tmp_path, corner):
     delays = gate_delays([300e-12] * 8)
-    figures, run = run_bench("staircase_drv4", IDEAL, tmp_path, max_step=FINE_STEP, **delays, **supplies(corner))
+    figures, run = run_bench("staircase_drv4", IDEAL, tmp_path, edits=IDEAL_LEVELS, max_step=FINE_STEP, **delays, **supplies(corner))
     assert run.returncode == 0, run.stderr
-    period = STEP_PERIOD[corner]
+    period = shortest_step(STEP, corner)
     for transition in MEASURED:
         before, after = staircase_level(transition - 1), staircase_level(transition)
         select_edge = transition * period + EDGE / 2
@@ -457,7 +466,7 @@ def test_staircase_steps_at_the_step_period(tmp_path, corner):
 @pytest.mark.parametrize("position", range(1, 9))
 def test_staircase_least_dead_time_is_picked(tmp_path, position):
     delays = gate_delays(dead_times_with(position, 40e-12))
-    figures, _ = run_bench("staircase_drv4", IDEAL, tmp_path, max_step=FINE_STEP, **delays)
+    figures, _ = run_bench("staircase_drv4", IDEAL, tmp_path, edits=IDEAL_LEVELS, max_step=FINE_STEP, **delays)
     for transition in MEASURED:
         expected = 40 if (transition - 1) % 8 + 1 == position else 300
         assert figures[f"dead{transition}_ps"] == pytest.approx(expected, abs=10)
@@ -465,7 +474,7 @@ def test_staircase_least_dead_time_is_picked(tmp_path, position):
 
 
 def test_staircase_stalled_transient_fails_the_run(tmp_path):
-    figures, run = run_bench("staircase_drv4", IDEAL, tmp_path, stall_at="40n")
+    figures, run = run_bench("staircase_drv4", IDEAL, tmp_path, edits=IDEAL_LEVELS, stall_at="40n")
     assert run.returncode != 0
     assert re.search(r'Timestep too small; time = 4e-08.*trouble with node "xdut\.stall"', said(run))
     assert "settle_error" not in figures and "float_move" not in figures
@@ -478,11 +487,75 @@ def test_staircase_without_gates(tmp_path):
     assert figures.get("settle_error") is None and figures.get("float_move") is None
 
 
+def model_steps(corner, resistances):
+    """Pad and miss of each step of the warm-up and the two measured cycles by the charge-sharing model, from
+    the after-fall levels, for ideal switches of the given resistances that each conduct for the same time."""
+    load = corner_load(corner)
+    ratio = TANK / load
+    order = [1, 2, 3, 4, 3, 2, 1, 0]
+    residuals = [residual(resistances[level], load, ratio, conduction_time(corner), rail=level in (0, 4))
+                 for level in order]
+    state = (0.0, *closed_form(4, ratio)[1])
+    pads, misses = [], []
+    for _ in range(3):
+        state, _, cycle_pads, cycle_misses, _, _ = run_cycle(state, 4, ratio, residuals)
+        pads += cycle_pads
+        misses += cycle_misses
+    return pads, misses
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_staircase_tanks_start_after_a_fall(tmp_path, corner):
+    figures, run = run_bench("staircase_drv4", IDEAL, tmp_path, max_step=FINE_STEP, ron=FAST_RON, **supplies(corner))
+    assert run.returncode == 0, run.stderr
+    vddio = supplies(corner)["vddio"]
+
+    # by hand: the pad shares each tank's charge, so the rising sweep leaves it at 3/13, 6/13 and 9/13 of VDDIO
+    assert figures["pad10"] == pytest.approx(3 / 13 * vddio, abs=1e-4)
+    assert figures["pad11"] == pytest.approx(6 / 13 * vddio, abs=1e-4)
+    assert figures["pad12"] == pytest.approx(9 / 13 * vddio, abs=1e-4)
+
+    pads, _ = model_steps(corner, [FAST_RON] * 5)
+    for transition in MEASURED:
+        assert figures[f"pad{transition + 1}"] == pytest.approx(pads[transition - 1] * vddio, abs=1e-4)
+        assert figures[f"miss{transition}"] < 1e-4
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("slow", [1, 2, 3])
+def test_staircase_tank_step_against_the_model(tmp_path, corner, slow):
+    # one slow tank switch, whose step settles through the load and the tank in series
+    resistances = [FAST_RON] * 5
+    resistances[slow] = 330
+    figures, run = run_bench("staircase_drv4", IDEAL, tmp_path, max_step=FINE_STEP, ron=FAST_RON,
+                             **{f"ron{slow}": 330}, **supplies(corner))
+    assert run.returncode == 0, run.stderr
+    _, misses = model_steps(corner, resistances)
+    for transition in MEASURED:
+        expected = misses[transition - 1]
+        if staircase_level(transition) == slow:
+            assert figures[f"miss{transition}"] == pytest.approx(expected, rel=0.01)
+        else:
+            assert figures[f"miss{transition}"] < 1e-4
+    assert figures["settle_error"] == pytest.approx(max(misses[8:24]), rel=0.01)
+
+
+def test_staircase_rail_step_against_the_model(tmp_path):
+    resistances = [FAST_RON] * 4 + [330]
+    figures, run = run_bench("staircase_drv4", IDEAL, tmp_path, max_step=FINE_STEP, ron=FAST_RON, ron4=330)
+    assert run.returncode == 0, run.stderr
+    _, misses = model_steps("tt", resistances)
+    for transition in MEASURED:
+        if staircase_level(transition) == 4:
+            assert figures[f"miss{transition}"] == pytest.approx(misses[transition - 1], rel=0.01)
+    assert figures["settle_error"] == pytest.approx(max(misses[8:24]), rel=0.01)
+
+
 # floating pad
 
 @pytest.mark.parametrize("ron", [FAST_RON, 330])
 def test_float_move_without_kick(tmp_path, ron):
-    figures, run = run_bench("staircase_drv4", IDEAL, tmp_path, max_step=FINE_STEP, ron=ron)
+    figures, run = run_bench("staircase_drv4", IDEAL, tmp_path, edits=IDEAL_LEVELS, max_step=FINE_STEP, ron=ron)
     assert run.returncode == 0, run.stderr
     assert 0 <= figures["float_move"] < 1e-3
 
@@ -490,7 +563,7 @@ def test_float_move_without_kick(tmp_path, ron):
 @pytest.mark.parametrize("margin", [-0.001, 0.001])
 def test_float_move_just_past_the_limit(tmp_path, margin):
     bound = limit("staircase_drv4.float_move", "max")
-    figures, _ = run_bench("staircase_drv4", IDEAL, tmp_path, max_step=FINE_STEP, ron=FAST_RON,
+    figures, _ = run_bench("staircase_drv4", IDEAL, tmp_path, edits=IDEAL_LEVELS, max_step=FINE_STEP, ron=FAST_RON,
                            **kick_after(12, bound + margin))
     assert figures["float12"] == pytest.approx(bound + margin, abs=1e-4)
     assert figures["float_move"] == pytest.approx(bound + margin, abs=1e-4)
@@ -498,7 +571,7 @@ def test_float_move_just_past_the_limit(tmp_path, margin):
 
 @pytest.mark.parametrize("transition", [9, 12, 13, 16, 20, 24])
 def test_float_move_largest_dead_time_is_picked(tmp_path, transition):
-    figures, _ = run_bench("staircase_drv4", IDEAL, tmp_path, max_step=FINE_STEP, ron=FAST_RON,
+    figures, _ = run_bench("staircase_drv4", IDEAL, tmp_path, edits=IDEAL_LEVELS, max_step=FINE_STEP, ron=FAST_RON,
                            **kick_after(transition, 0.06))
     assert figures[f"float{transition}"] == pytest.approx(0.06, abs=1e-4)
     assert all(figures[f"float{other}"] < 1e-4 for other in MEASURED if other != transition)
@@ -506,20 +579,20 @@ def test_float_move_largest_dead_time_is_picked(tmp_path, transition):
 
 
 def test_float_move_kick_down(tmp_path):
-    figures, _ = run_bench("staircase_drv4", IDEAL, tmp_path, max_step=FINE_STEP, ron=FAST_RON,
+    figures, _ = run_bench("staircase_drv4", IDEAL, tmp_path, edits=IDEAL_LEVELS, max_step=FINE_STEP, ron=FAST_RON,
                            **kick_after(21, -0.06))
     assert figures["float_move"] == pytest.approx(0.06, abs=1e-4)
 
 
 @pytest.mark.parametrize("transition", [8, 25])
 def test_float_move_outside_the_measured_cycles(tmp_path, transition):
-    figures, _ = run_bench("staircase_drv4", IDEAL, tmp_path, max_step=FINE_STEP, ron=FAST_RON,
+    figures, _ = run_bench("staircase_drv4", IDEAL, tmp_path, edits=IDEAL_LEVELS, max_step=FINE_STEP, ron=FAST_RON,
                            **kick_after(transition, 0.5))
     assert figures["float_move"] < 1e-4
 
 
 def test_float_move_at_the_slow_corner(tmp_path):
-    figures, run = run_bench("staircase_drv4", IDEAL, tmp_path, max_step=FINE_STEP, ron=FAST_RON,
+    figures, run = run_bench("staircase_drv4", IDEAL, tmp_path, edits=IDEAL_LEVELS, max_step=FINE_STEP, ron=FAST_RON,
                              **kick_after(18, 0.06, "ss"), **supplies("ss"))
     assert run.returncode == 0, run.stderr
     assert figures["float18"] == pytest.approx(0.06, abs=1e-4)

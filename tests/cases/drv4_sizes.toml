@@ -74,3 +74,8 @@ p = 0.5
 n = 0.5
 p = 1.0
 fingers = 1
+
+[step]
+period_ns = 2.5
+slow_ratio = 1.5
+tolerance = 0.1
