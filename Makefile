@@ -74,6 +74,7 @@ studies:
 	$(PYTHON) -m studies.switch_quality
 	$(PYTHON) -m benches.ideal.run
 	$(PYTHON) -m studies.tank_size
+	$(PYTHON) -m studies.diode_stall
 	$(PYTHON) -m studies.switch_widths --workers 7
 	$(MAKE) views
 	$(PYTHON) -m studies.drv4_energy

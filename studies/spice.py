@@ -50,10 +50,8 @@ def spiceinit(pdk_root=None):
     return f"set num_threads=1\nosdi '{osdi}'\n"
 
 
-def run(deck, folder, name="deck", pdk_root=None, measures=False):
-    """Run one deck in batch mode in its own folder and return its figures by name.
-
-    A non-zero exit, a figure that is not a finite number, or a repeated name fails."""
+def batch(deck, folder, name="deck", pdk_root=None):
+    """Run one deck in batch mode in its own folder and return ngspice's finished process, whatever its exit."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit(pdk_root))
@@ -67,6 +65,15 @@ def run(deck, folder, name="deck", pdk_root=None, measures=False):
     except subprocess.TimeoutExpired:
         raise SpiceError(f"{name}: ngspice did not finish") from None
     (folder / f"{name}.out").write_text(result.stdout + result.stderr)
+    return result
+
+
+def run(deck, folder, name="deck", pdk_root=None, measures=False):
+    """Run one deck in batch mode in its own folder and return its figures by name.
+
+    A non-zero exit, a figure that is not a finite number, or a repeated name fails."""
+    result = batch(deck, folder, name, pdk_root)
+    folder = Path(folder)
     if result.returncode != 0:
         raise SpiceError(f"{name}: ngspice exited {result.returncode}, see {folder / (name + '.out')}")
     return figures(result.stdout, name, measures)
