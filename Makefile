@@ -75,7 +75,8 @@ views: lef schematic segments
 	cp $(CDL) $(SEGMENT_CDL) cells/
 	cp $(STEP) benches/
 
-# rewrite the studies' committed results and the swept sizes with their views, then print E_cycle of the drawn sizes
+# rewrite the studies' committed results and the swept sizes with their views, run every drv4 bench over the
+# maximum steps on the extracted cell, then print E_cycle of the drawn sizes
 studies:
 	$(PYTHON) -m studies.switch_quality
 	$(PYTHON) -m benches.ideal.run
@@ -84,6 +85,8 @@ studies:
 	$(PYTHON) -m studies.switch_widths --workers 7
 	$(MAKE) views
 	$(PYTHON) -m studies.drv4_energy
+	$(MAKE) gds schematic
+	$(PYTHON) -m studies.step_size --jobs 6
 	$(PYTHON) -m model.energy
 
 # read the kit again into the committed tables

@@ -1,7 +1,7 @@
 ugs_drv4 DC drive of switches 0 and 4
 
 .param vdd=1.2 vddio=3.3 cload=5p
-.param max_step=500p
+.param max_step=200p
 .param settle=5n
 
 * supplies and levels

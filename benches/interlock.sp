@@ -6,8 +6,9 @@ ugs_drv4 interlock bench
 .param pair_start1={first_end+idle} pair_start2={pair_start1+pair_high+idle} stop={pair_start2+pair_high+idle}
 .param step={vddio/4}
 
-* Keep the maximum step at 500 ps. The kit's pad diodes stall the transient with 50 ps and less at ss, so 100 ps runs with little margin.
-.param max_step=500p
+* The kit's dantenna stalls a transient at some maximum steps and not at others. 200 ps ran every
+* ugs_drv4 bench at both corners in the step study.
+.param max_step=200p
 
 * A switch counts as conducting from a gate-source voltage of 0.3 V, well below the hv threshold, so any overlap is caught early.
 .param threshold=0.3

@@ -4,8 +4,9 @@ ugs_drv4 level bench
 .param hold=20n edge=100p
 .param step={vddio/4}
 
-* Keep the maximum step at 500 ps. The kit's pad diodes stall the transient with 50 ps and less at ss, so 100 ps runs with little margin.
-.param max_step=500p
+* The kit's dantenna stalls a transient at some maximum steps and not at others. 200 ps ran every
+* ugs_drv4 bench at both corners in the step study.
+.param max_step=200p
 
 * supplies and levels
 Viovdd iovdd 0 {vddio}

@@ -4,7 +4,7 @@ ugs_tank level capacitance
 .include benches/step_period.inc
 .param period={step_period}
 .param rise={vddio/4}
-.param max_step=500p
+.param max_step=200p
 
 * supplies
 Viovdd iovdd 0 {vddio}

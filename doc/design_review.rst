@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the release 1 plan, held before design work, gave the findings R1 to R7 and P1 to P3, a second reading of the plan and the specification added the cases S1 to S4, and the review of the driver budget, the tank plates and the sequencer rules gave D1 to D3. This table keeps each finding with the fix taken and the test or run that covers it. Where the part that carries the fix is not built yet, the entry says pending and names that part. Every run named here is part of ``signoff run signoff/ugstair.toml`` or ``make test``.
+The design review of the release 1 plan, held before design work, gave the findings R1 to R7 and P1 to P3, a second reading of the plan and the specification added the cases S1 to S4, and the review of the driver budget, the tank plates and the sequencer rules gave D1 to D3, and the review of the driver repair and the baseline gave E1 to E5. This table keeps each finding with the fix taken and the test or run that covers it. Where the part that carries the fix is not built yet, the entry says pending and names that part. Every run named here is part of ``signoff run signoff/ugstair.toml`` or ``make test``.
 
 First review
 ------------
@@ -53,8 +53,8 @@ First review
    * - P1
      - The pad's dantenna and dpantenna diodes stall ngspice transients at some maximum steps, and at 125 C also at 20 ps.
      - high
-     - Every bench uses one maximum step that runs at both corners on the extracted netlist, and each bench has a short ``minutes`` limit.
-     - The ``ugs_drv4`` benches at tt and ss in every sign-off run. The step was chosen by the study in ``doc/studies/step_size.rst``.
+     - Every bench uses one maximum step that runs at both corners on the extracted netlist, and each bench has a short ``minutes`` limit. The stall is numerical: the kit's dantenna steps its current and stored charge at 3·n·Vt of reverse bias in ngspice, so no step is safe in every netlist, and the step study is run again after each change of the layout or a bench.
+     - The ``ugs_drv4`` benches at tt and ss in every sign-off run, where a stalled bench fails its rows. The pad diode stall study (``doc/studies/diode_stall.rst``, ``tests/test_diode_stall.py``) shows the step with the lone diodes, and the step study (``doc/studies/step_size.rst``, ``tests/test_step_size.py``) chose 200 ps from counted runs of every bench on the extracted cell.
    * - P2
      - Switches 0 and N see the full rail, and the kit draws its pad-connected clamps at L = 0.6 um.
      - medium
@@ -120,9 +120,47 @@ Driver budget, tank plates and sequencer rules
      - The gate swing of an opening switch kicks the floating pad by a few percent of a step, which uses up the settling budget if the pad is read before the next switch closes, and trips a literal reversal test at power-up.
      - medium
      - The miss of a step is read when its switch stops conducting, the pad's move during a dead time has its own row, and the power-up bench counts a reversal only beyond a quarter of VDDIO/N.
-     - Rows drv4_settle and drv4_float_move on ``benches/staircase_drv4.sp`` at both corners, with their stand-in cases in ``tests/test_bench_measures.py``. Both stand in ``signoff/pending``, because the ss run stalls and drv4_settle is missed at tt. Pending: the staircase bench on ``ugs_out4`` and the power_up row.
+     - Rows drv4_settle and drv4_float_move on ``benches/staircase_drv4.sp`` at both corners, with their stand-in cases in ``tests/test_bench_measures.py``. drv4_float_move is met at both corners. drv4_settle stands in ``signoff/pending``. Pending: the staircase bench on ``ugs_out4`` and the power_up row.
    * - D3
      - With S_0 = !s_1 a code such as 0100 gives two selects, and S_0 with S_4 joins iovdd to iovss.
      - medium
      - S_0 = !s_1 ... !s_N in ``ugs_seq4``, so every code gives one select. In ``ugs_drv4`` the arbiter latch grants one of two selects that rise at the same instant.
      - Rows drv4_interlock_together and drv4_interlock_grant on ``benches/interlock.sp``, where s0 rises with s2 and then with s4. Pending: the sequencer's test of all 16 codes, which needs ``ugs_seq4``.
+
+Driver repair and baseline
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E1
+     - Switch gates that settle at ss in a 2.75 ns conduction window need about 8.5 pJ a cycle, and tapers, crowbar and a least-size interlock at the present ratios bring the drivers to about 22 pJ, beyond the 16 pJ row at 2.5 ns steps.
+     - high
+     - The row stays at 16 pJ. The step period is chosen by the switch-width search (E2), and the repair reports the least driver energy at which every other row holds.
+     - Row drv4_driver_energy on ``benches/energy_drv4.sp`` at tt, 42.5 pJ in ``signoff/pending``. Pending: the drivers' redesign by the search, with its closing figures.
+   * - E2
+     - At ss the sweep up must finish within half of a 40 ns period, so steps up to 3.4 ns at tt keep toggle_rate, and the plan took 2.5 ns.
+     - medium
+     - The step period is chosen by the switch-width search from its per-period results, at most the period that keeps toggle_rate at ss with a 10 % margin, and ugs_seq4's step delay follows it. The period is written once, in the ``[step]`` table of ``cells/ugs_drv4.toml``, which the search writes with the sizes.
+     - ``benches/step_period.inc``, written from that table, gives every ``ugs_drv4`` deck, the tank bench and the studies their period (``tests/test_step_period.py``, and the sign-off's rebuilt check of the include). Pending: the search's choice of the period, and the toggle row on ``ugs_out4``.
+   * - E3
+     - With 15 pF tanks the steps into iovss and iovdd start 4/13 of VDDIO from their level, 1.23 steps, and a tank step settles through the tank and the load in series, so a miss measured with ideal levels is not the miss on ``ugs_out4``.
+     - high
+     - ``benches/staircase_drv4.sp`` holds t1 to t3 on 15 pF tanks started at the model's after-fall levels and reads each miss against the tank's own voltage.
+     - Row drv4_settle at both corners, 0.166 at tt and 0.261 at ss, in ``signoff/pending``. ``test_staircase_tanks_start_after_a_fall``, ``test_staircase_tank_step_against_the_model`` and ``test_staircase_rail_step_against_the_model`` in ``tests/test_bench_measures.py`` compare the bench with the charge-sharing model for ideal switches.
+   * - E4
+     - The sequencer's row allowed 2.0 to 3.0 ns of step delay, and the drivers were benched at 2.5 ns only, where a sequencer at 2.3 ns passes its own row and gives about twice the miss.
+     - high
+     - The sequencer's step delay row is the chosen period within 10 % at tt, and the staircase of ``ugs_drv4`` steps at the shortest step it allows, 0.9 of the period at each corner.
+     - Row drv4_settle on ``benches/staircase_drv4.sp``, and ``test_staircase_steps_at_the_step_period``, which times every select edge at the shortest step at both corners. Pending: the step delay row and the order bench of ``ugs_seq4``.
+   * - E5
+     - The kit's sg13g2_IOPadOut4mA passes little more than its saturated 4 mA, while ugs_drv4 peaks at 6.7 mA at 5 pF and an equal-drive ugs_ref near 11 mA, so against ugs_ref alone ugs_out4 looks quieter than it is.
+     - medium
+     - The kit cell's peak bound, its DC drive with the pad at the opposite rail from a DC run of its netlist, stands beside peak_out4 and peak_ref, and lower noise is claimed only against outputs of equal drive unless the figures show it against the kit cell too.
+     - Pending: the baseline's bench and the datasheet, which need ``ugs_ref`` and ``ugs_out4``.

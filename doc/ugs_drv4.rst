@@ -54,10 +54,54 @@ The NMOS switches lie under the lower iovss bands, the PMOS switches and the dpa
 
 The layout uses no kit cell or PCell. It is drawn with gdstk from ``tech/rules.toml``, and every contact array is drawn at exactly the least contact spacing.
 
+Benches
+-------
+
+The cell's own benches in ``benches/`` drive it as ``ugs_out4`` will. The selects step at the
+sequencer's step period, which ``cells/ugs_drv4.toml`` holds once in its ``[step]`` table: 2.5 ns at
+tt, and 1.5 times that at ss until ``ugs_seq4`` is measured. ``python3 -m benches.step_period`` writes
+it into ``benches/step_period.inc``, which every deck of the cell, the tank bench and the studies
+include. The dead time and energy benches step at the period.
+
+The staircase bench steps at the shortest step that the sequencer's step delay may take, 0.9 of the
+period (2.25 ns at tt and 3.375 ns at ss), and holds t1 to t3 on 15 pF tanks on iovss started at the
+levels that the charge-sharing model gives after a fall, (3i+1)/13 of VDDIO. After one warm-up cycle it
+reads, over two cycles, each step's gap between the pad and its own level when the switch stops
+conducting, and the pad's largest move while no switch conducts. With tanks the steps into iovss and
+iovdd start 4/13 of VDDIO, or 1.23 steps, from their level, and a step into a tank settles through the
+tank and the load in series. Tests with ideal switches compare each step's miss with the model's
+figure for the same switch resistances (``tests/test_bench_measures.py``).
+
+Every bench uses a maximum step of 200 ps, the step with which "Transient maximum step" ran every
+bench at both corners on the extracted cell.
+
+Simulation at the slow corner
+-----------------------------
+
+The earlier staircase and energy runs at ss stopped with "timestep too small" at the internal node of
+a pad diode (``d.xdut.x161.d1#internal``, the area diode of one dantenna), about 1 ns after the pad left
+iovss. The stall is numerical and not an event in the cell. The sign-off's ss deck of the earlier
+staircase bench, made by ``signoff sim`` on 2026-12-20 at 11:47 UTC and run again in ngspice with the
+diode's junction voltage saved, stalled at 34.79 ns with a 500 ps step. The pad stood at 75 mV while
+switch 0 opened, the switch gates moved smoothly, and at the last time point before the stall the
+diode's junction voltage was -0.10386 V, which is 3·n·Vt of the kit's darea model at 125 °C to five
+digits. "Pad diode stall" shows the mechanism with the lone diodes. At 3·n·Vt of reverse bias the
+reverse current of darea steps from 1.6 to 379 pA at ss, by the whole of the model's soft-breakdown
+term, and the 700 ns transit time turns that into a step of 0.26 fC of stored charge. A lone dantenna
+and dpantenna on a 5 pF pad, without any cell, stall in the same way at ss at every maximum step from
+1 ps to 2 ns when the pad falls through that voltage in 20 ns.
+
+The cause lies in the kit's model as ngspice evaluates it. The project neither edits the model nor
+leaves the diodes out of a netlist, so the fix is in the step control: the benches use the maximum
+step that the step study found to run every bench at both corners, and that study is run again after
+every change of the layout or of a bench.
+
 Results
 -------
 
-The figures below are from ``signoff run signoff/ugstair.toml`` on the extracted netlist, run on 2026-12-20 at 04:18 UTC (``build/signoff/ugstair/spec/values.csv`` and the benches' run logs). Each row is one of the configuration's own rows on the benches in ``benches/``.
+The figures below are from ``signoff run signoff/ugstair.toml`` on the extracted netlist, run on
+2026-12-20 from 13:01 to 13:08 UTC (``build/signoff/ugstair/spec/values.csv`` and the benches' run
+logs). Each row is one of the configuration's own rows on the benches in ``benches/``.
 
 .. list-table::
    :header-rows: 1
@@ -68,8 +112,8 @@ The figures below are from ``signoff run signoff/ugstair.toml`` on the extracted
      - ss
    * - drv4_level, largest gap between the pad and the selected level (of VDDIO/4)
      - at most 0.02
-     - 2.4e-5
-     - 4.2e-5
+     - 1.0e-5
+     - 5.8e-6
    * - drv4_sink, switch 0 with the pad held at iovdd (mA)
      - at least 4.0 at tt, 2.3 at ss
      - 11.0
@@ -85,7 +129,7 @@ The figures below are from ``signoff run signoff/ugstair.toml`` on the extracted
    * - drv4_interlock_order, switch 3 on after switch 1 off (ns)
      - at least 0
      - 0.78
-     - 1.26
+     - 1.24
    * - drv4_interlock_together, two or more switches conducting while s0 rises with s2 and with s4 (ps)
      - at most 0
      - 0
@@ -96,36 +140,45 @@ The figures below are from ``signoff run signoff/ugstair.toml`` on the extracted
      - 1
    * - drv4_dead_time, least time with no switch conducting (ps)
      - at least 50
-     - 467
-     - 809
-   * - drv4_settle, largest miss of the selected level when its switch stops conducting (of VDDIO/4)
+     - 486
+     - 845
+   * - drv4_settle, largest miss of a level when its switch stops conducting (of VDDIO/4)
      - at most 0.05
-     - 0.0523
-     - stalled
+     - 0.166
+     - 0.261
    * - drv4_float_move, largest move of the pad in a dead time (of VDDIO/4)
      - at most 0.10
-     - 0.038
-     - stalled
+     - 0.022
+     - 0.014
    * - drv4_driver_energy, iovdd energy a cycle with 1 fF (pJ)
      - at most 16 at tt
      - 42.5
-     - 33.9
+     - 33.7
    * - drv4_energy_load, energy a cycle with 5 pF, iovdd and levels (pJ)
      - none
-     - 56.2
-     - 45.4
+     - 56.3
+     - 45.2
    * - drv4_peak_driver and drv4_peak_load, peak iovdd current with 1 fF and 5 pF (mA)
      - none
-     - 4.15 and 6.70
-     - 2.42 and 3.61
+     - 3.57 and 6.71
+     - 2.88 and 4.03
    * - drv4_energy_model and drv4_driver_model, the energy model for the drawn sizes with ideal levels (pJ)
      - none
      - 37.5 and 23.8
      - 30.0 and 18.7
 
-drc, lvs, pex, lef, original and rebuilt pass in the same run, and the contact-spacing fault fails drc. The kit's DRC deck runs without its antenna and density rules, which signoff leaves out for a single cell.
+drc, lvs, pex, lef, original, rebuilt and logic pass in the same run, and the contact-spacing fault
+fails drc. The kit's DRC deck runs without its antenna and density rules, which signoff leaves out for
+a single cell. Every ugs_drv4 bench ran through at both corners.
 
-Three rows are not met and stand in ``signoff/pending``. The staircase bench at ss stops with "timestep too small" at a dantenna diode's internal node about 1 ns after the pad leaves iovss, with the benches' maximum step of 500 ps, so drv4_settle and drv4_float_move have no ss figure. Runs of the same bench with ``--at max_step=200p`` and ``1n`` finish and miss drv4_settle at ss. The least dead time at tt is above the aim of 400 ps. The interlock, the go gates and the tapers take 0.47 to 0.9 ns of each 2.5 ns step at tt, and the wiring of the two driver rows slows every gate that drives a net read by all five drivers. The same wiring carries about 10 pJ of the driver energy, beside the 32.6 pJ that the schematic draws (see "Driver energy of ugs_drv4", Redesign).
+Two rows are not met and stand in ``signoff/pending``. drv4_settle is missed at both corners. The
+worst steps are those into iovss and iovdd, and each switch conducts for only 1.07 to 1.87 ns of a
+2.25 ns step at tt and 1.47 to 2.70 ns of a 3.375 ns step at ss, because the interlock, the go gates
+and the tapers take the rest of each step. With ideal levels at the full period the same cell missed
+by 0.052 at tt in the sign-off run of 04:18 UTC that day. drv4_driver_energy is 42.5 pJ against 16 pJ. The wiring of the two driver rows slows
+every gate that drives a net read by all five drivers and carries about 10 pJ of the driver energy,
+beside the 32.6 pJ that the schematic draws (see "Driver energy of ugs_drv4", Redesign). The least dead
+time at tt is above the aim of 400 ps.
 
 Abutment
 --------

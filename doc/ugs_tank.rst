@@ -43,7 +43,7 @@ Two ptap1 strips tie the substrate to iovss, one at each side 2 um in from the e
 Results
 -------
 
-The sign-off figures below are from ``signoff run signoff/ugstair.toml`` on the extracted netlist, run on 2026-12-20, ending at 10:27 UTC (``build/signoff/ugstair/spec/values.csv``). The tank bench (``benches/tank.sp``) charges each level by one step, VDDIO/4, in one step period of 2.5 ns while the other levels hold, and reads the level's capacitance from the charge taken over that window. The charge is read on a meter capacitor that integrates with the same method and steps as the cell, because a current read at one instant mid-way through the ramp gave 15.90 pF against 16.01 pF at tt in a trial of this bench with ``signoff sim`` at the benches' maximum step of 500 ps.
+The sign-off figures below are from ``signoff run signoff/ugstair.toml`` on the extracted netlist, run on 2026-12-20 from 13:01 to 13:08 UTC (``build/signoff/ugstair/spec/values.csv``). The tank bench (``benches/tank.sp``) charges each level by one step, VDDIO/4, in one step period of the sequencer (``benches/step_period.inc``) while the other levels hold, and reads the level's capacitance from the charge taken over that window. The charge is read on a meter capacitor that integrates with the same method and steps as the cell, because a current read at one instant mid-way through the ramp gave 15.90 pF against 16.01 pF at tt in a trial of this bench with ``signoff sim`` at the benches' earlier maximum step of 500 ps.
 
 .. list-table::
    :header-rows: 1

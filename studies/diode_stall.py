@@ -41,8 +41,6 @@ PARAMETER = re.compile(r"(\w+)\s*=\s*([^\s()=]+)")
 SUBCIRCUIT = re.compile(r"^[ \t]*\.subckt[ \t]+(\w+)\b(.*?)^[ \t]*\.ends", re.IGNORECASE | re.MULTILINE | re.DOTALL)
 DEVICE = re.compile(r"^[ \t]*(d\w*)[ \t]+\S+[ \t]+\S+[ \t]+(\w+)[ \t]+area[ \t]*=[ \t]*(\w+)",
                     re.IGNORECASE | re.MULTILINE)
-STALL = re.compile(r"Timestep too small; time = (\S+), timestep = \S+: trouble with node \"([^\"]+)\"")
-COUNTED = re.compile(r"condition met: stop\s+after\s+(\d+)")
 
 
 class StudyError(Exception):
@@ -347,20 +345,13 @@ def transient_deck(ramp, step, corner_name, pdk_root=None):
 def classify(result, name, corner_name, ramp, step):
     """ran, stalled or not done, from ngspice's exit and output; figures are read from a finished run only."""
     text = result.stdout + "\n" + result.stderr
-    if "Timestep too small" in text:
-        match = STALL.search(text)
-        if not match:
-            raise StudyError(f"{name}: unparsed stall line")
-        try:
-            time = float(match.group(1))
-        except ValueError:
-            raise StudyError(f"{name}: stall time reads {match.group(1)!r}") from None
-        return Outcome(corner_name, ramp, step, "stalled", time=time, node=match.group(2))
-    counted = COUNTED.search(text)
-    if counted:
-        if int(counted.group(1)) != COUNT:
-            raise StudyError(f"{name}: stopped after {counted.group(1)} points, not {COUNT}")
-        return Outcome(corner_name, ramp, step, "not done")
+    try:
+        short = spice.stopped(text, COUNT, name)
+    except spice.SpiceError as error:
+        raise StudyError(str(error)) from None
+    if short:
+        state, time, node = short
+        return Outcome(corner_name, ramp, step, state, time=time, node=node)
     if result.returncode != 0:
         raise StudyError(f"{name}: ngspice exited {result.returncode} without a stall or the count")
     try:

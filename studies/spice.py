@@ -16,6 +16,8 @@ MEASURE = re.compile(r"^(\w+)\s+=\s+(\S+)(?:\s+(?:at|from|to)=\s*\S+)*\s*$")
 RUN_SECONDS = 600
 ROOT = Path(__file__).resolve().parents[1]
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
+STALL = re.compile(r"Timestep too small; time = (\S+), timestep = \S+: trouble with node \"([^\"]+)\"")
+COUNTED = re.compile(r"condition met: stop\s+after\s+(\d+)")
 
 
 class SpiceError(Exception):
@@ -98,6 +100,26 @@ def run(deck, folder, name="deck", pdk_root=None, measures=False):
     if result.returncode != 0:
         raise SpiceError(f"{name}: ngspice exited {result.returncode}, see {folder / (name + '.out')}")
     return figures(result.stdout, name, measures)
+
+
+def stopped(text, count, name="deck"):
+    """How a counted transient stopped short: ("stalled", time, node) after "timestep too small",
+    ("not done", None, None) at its count of time points, or None if it did neither."""
+    if "Timestep too small" in text:
+        match = STALL.search(text)
+        if not match:
+            raise SpiceError(f"{name}: unparsed stall line")
+        try:
+            time = float(match.group(1))
+        except ValueError:
+            raise SpiceError(f"{name}: stall time reads {match.group(1)!r}") from None
+        return "stalled", time, match.group(2)
+    counted = COUNTED.search(text)
+    if counted:
+        if int(counted.group(1)) != count:
+            raise SpiceError(f"{name}: stopped after {counted.group(1)} points, not {count}")
+        return "not done", None, None
+    return None
 
 
 def figures(text, name="deck", measures=False):

@@ -8,6 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from studies.report import rst_table
+from studies.spice import SpiceError, stopped
 from tech.kitfiles import KitError, write_atomic
 
 PROGRAM = "step_size"
@@ -31,8 +32,6 @@ FIGURES = {
     "energy_drv4": ("driver_pj", "load_pj"),
 }
 
-STALL = re.compile(r"Timestep too small; time = (\S+), timestep = \S+: trouble with node \"([^\"]+)\"")
-COUNTED = re.compile(r"condition met: stop\s+after\s+(\d+)")
 SECTION = "Measurements for Transient Analysis"
 MEASURE = re.compile(r"^(\w+)\s+=\s+(\S+)")
 END = re.compile(r"^\s*\.end\s*$", re.IGNORECASE)
@@ -131,20 +130,13 @@ def read_figures(text, bench, name):
 
 def classify(returncode, text, bench, corner_name, step, name, count=COUNT):
     """ran, stalled or not done; figures are read from a run that reached its end only."""
-    if "Timestep too small" in text:
-        match = STALL.search(text)
-        if not match:
-            raise StudyError(f"{name}: unparsed stall line")
-        try:
-            time = float(match.group(1))
-        except ValueError:
-            raise StudyError(f"{name}: stall time reads {match.group(1)!r}") from None
-        return Outcome(bench, corner_name, step, "stalled", time=time, node=match.group(2))
-    counted = COUNTED.search(text)
-    if counted:
-        if int(counted.group(1)) != count:
-            raise StudyError(f"{name}: stopped after {counted.group(1)} points, not {count}")
-        return Outcome(bench, corner_name, step, "not done")
+    try:
+        short = stopped(text, count, name)
+    except SpiceError as error:
+        raise StudyError(str(error)) from None
+    if short:
+        state, time, node = short
+        return Outcome(bench, corner_name, step, state, time=time, node=node)
     if returncode != 0:
         raise StudyError(f"{name}: ngspice exited {returncode} without a stall or the count")
     return Outcome(bench, corner_name, step, "ran", figures=read_figures(text, bench, name))

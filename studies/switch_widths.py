@@ -215,7 +215,7 @@ def jobs(periods=(), slow_energy=False):
 
 
 def evaluate(candidates, periods=(), workers=JOBS, slow_energy=False):
-    """Figures of each (sizes, folder), keyed by (bench, corner, hold); a failed run keeps its error."""
+    """Figures of each (sizes, folder), keyed by (bench, corner, step period); a failed run keeps its error."""
     work = []
     for sizes, folder in candidates:
         folder = Path(folder)
@@ -226,9 +226,9 @@ def evaluate(candidates, periods=(), workers=JOBS, slow_energy=False):
         work += [(folder, netlist, job) for job in jobs(periods, slow_energy)]
 
     def one(item):
-        folder, netlist, (bench, corner_name, hold) = item
-        tag = "_".join(part for part in (bench, corner_name, hold) if part)
-        parameters = {"step_period": hold} if hold else {}
+        folder, netlist, (bench, corner_name, period) = item
+        tag = "_".join(part for part in (bench, corner_name, period) if part)
+        parameters = {"step_period": period} if period else {}
         try:
             return item, run(bench_deck(bench, netlist.resolve(), corner_name, parameters), folder / tag, tag,
                              measures=True)

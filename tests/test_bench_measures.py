@@ -16,7 +16,7 @@ IDEAL = CASES / "drv4_ideal.sp"
 STUCK = CASES / "drv4_stuck.sp"
 PORT_MISSING = CASES / "drv4_port_missing.sp"
 # The ideal gates cross their threshold within 1 ps, so the timing benches need a step that resolves
-# a crossing to a few ps. The decks' 500 ps would put it anywhere inside one step.
+# a crossing to a few ps. The decks' 200 ps would put it anywhere inside one step.
 FINE_STEP = "5p"
 LEVEL_HOLD = 20e-9
 EDGE = 100e-12

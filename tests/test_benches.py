@@ -20,7 +20,7 @@ OWN_DECKS = {
 }
 # the abutment rows hold the kit's pads, whose netlist stalls ngspice in transient, so their benches are DC only
 DC_DECKS = {"seg_drv4", "seg_tank"}
-MAX_STEP = 500e-12
+MAX_STEP = 200e-12
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 

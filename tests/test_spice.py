@@ -1,6 +1,6 @@
 import pytest
 
-from studies.spice import SpiceError, corner, figures, model_lines, need, run, spiceinit
+from studies.spice import SpiceError, bench_lines, corner, figures, model_lines, need, run, spiceinit
 
 
 def test_figures_are_read_by_name():
@@ -45,3 +45,25 @@ def test_unknown_corner_and_missing_kit_fail(tmp_path):
         model_lines("tt", tmp_path)
     with pytest.raises(SpiceError, match="not found"):
         spiceinit(tmp_path / "nokit")
+
+
+def test_bench_includes_are_found_from_the_root(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "period.inc").write_text(".param period=2n\n")
+    deck = tmp_path / "benches" / "deck.sp"
+    deck.write_text(f"* deck\n.include benches/period.inc\n.INCLUDE {tmp_path / 'benches' / 'period.inc'}\n.end\n")
+    lines = bench_lines(deck, tmp_path)
+    assert lines[1] == f".include {tmp_path / 'benches' / 'period.inc'}"
+    assert lines[2] == f".INCLUDE {tmp_path / 'benches' / 'period.inc'}"
+
+
+def test_bench_include_of_a_missing_file_fails(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* deck\n.include benches/nothing.inc\n.end\n")
+    with pytest.raises(SpiceError, match="no file benches/nothing.inc"):
+        bench_lines(deck, tmp_path)
+
+
+def test_missing_bench_fails(tmp_path):
+    with pytest.raises(SpiceError, match="no such bench"):
+        bench_lines(tmp_path / "deck.sp", tmp_path)

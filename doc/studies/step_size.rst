@@ -1,71 +1,70 @@
 Transient maximum step
 ======================
 
-Every Ugstair bench runs one ngspice transient, ``.tran tstep tstop 0 tmax``, and every
-bench uses the same maximum step ``tmax``. The kit's dantenna and dpantenna models can stop
-a transient with "timestep too small" at a diode's internal node, and whether they do
-depends on the maximum step, the corner and the netlist. The decks hold the step as
-``.param max_step``, so a run can change it with ``--at max_step=VALUE``. This study finds a
-maximum step with which the four benches of ugs_drv4 run at both corners on the extracted
-netlist.
+Every Ugstair bench runs one ngspice transient, ``.tran tstep tstop 0 tmax``, and every bench uses the
+same maximum step ``tmax``, held in the deck as ``.param max_step``. The kit's dantenna stalls a
+transient with "timestep too small" at the internal node of its area diode wherever the pad passes
+slowly through 3·n·Vt above iovss, because the diode's current and stored charge step there (see "Pad
+diode stall"). Whether a given run meets that point between two time points that the stepper can
+bridge depends on the maximum step, the corner and the netlist, so this study runs every bench of
+ugs_drv4 on the extracted cell at both corners over a range of maximum steps and keeps the steps
+with which every run finished.
 
-The value chosen is 500 ps. It ran every bench at both corners.
+The value chosen is 200 ps.
 
-Outcome
+Method
+------
+
+``python3 -m studies.step_size`` first runs ``signoff sim signoff/ugstair.toml BENCH --corner
+CORNER`` once for each bench and corner. Each of these runs extracts ``build/gds/ugs_drv4.gds``
+with Magic and leaves the sign-off's own deck of the bench (``run.sp``), the extracted cell
+(``cells.spice``) and the ngspice setup (``.spiceinit``). The study then runs each deck again in a
+folder of its own with ``.param max_step`` set to each step of the table and a control block that
+stops the transient after 100,000 time points. A run is one of the following:
+
+ran
+   The transient reached its stop time, and the bench printed every figure that the sign-off's rows
+   bound.
+
+stalled
+   ngspice reported "timestep too small", and the table gives the time.
+
+not done in 100000 points
+   The run reached the count before its stop time.
+
+Any other end, such as an ngspice error without a stall or a missing or unreadable figure, stops
+the study with an error. Figures are read only from runs that ran.
+
+Results
 -------
 
-The table gives the outcome of each run. A stalled run names the time at which ngspice
-reported "timestep too small". Every stall named the same node,
-``d.xdut.x157.d1#internal``, which is the internal node of one of the two dantenna diodes
-between iovss and the pad in the extracted netlist. Two runs with 5 ps at ss did not finish
-within the bench's limit of 5 minutes and reported no stall. They are counted as not run.
+.. include:: step_size_results.rst
 
-========  ===================  ===================  =================  ================  ==================  ==================
-max step  level tt             level ss             drive_drv4 tt, ss  interlock tt, ss  deadtime_drv4 tt    deadtime_drv4 ss
-========  ===================  ===================  =================  ================  ==================  ==================
-5 ps      stalled at 163.2 ns  not done in 5 min    ran, ran           ran, ran          stalled at 23.3 ns  not done in 5 min
-20 ps     ran                  stalled at 164.6 ns  ran, ran           ran, ran          stalled at 23.3 ns  stalled at 34.8 ns
-50 ps     ran                  stalled at 164.6 ns  ran, ran           ran, ran          ran                 stalled at 34.8 ns
-100 ps    ran                  ran                  ran, ran           ran, ran          ran                 ran
-200 ps    ran                  ran                  ran, ran           ran, ran          ran                 ran
-500 ps    ran                  ran                  ran, ran           ran, ran          ran                 ran
-1 ns      ran                  ran                  ran, ran           ran, ran          ran                 ran
-========  ===================  ===================  =================  ================  ==================  ==================
+Every bench ran at every corner with 200 ps and with 2 ns. The benches keep 200 ps, which also keeps
+the interpolated crossing times close to those of the smaller steps. Stalls came at 50 and 100 ps
+and, for the energy bench at ss, at 500 ps and 1 ns, so neither a smaller nor a larger step is
+safer as such. Every stall falls about 1 ns after the pad leaves iovss (34.7 ns at ss in the dead
+time and energy benches) or a few ns after it reaches iovss (164.7 ns in the level bench). The node that
+ngspice names is the dantenna's internal node or, in the decks that read gate-source voltages
+through ``par()``, one of the nodes that ngspice builds for those expressions, or the level source
+of the energy bench.
 
-Every stall follows the last step of its bench, from s1 to s0, where the pad falls from t1 to
-iovss. In the level bench this step comes at 160 ns. In the dead time bench it comes at 20 ns
-at tt and at 30 ns at ss, since the bench holds each select for 2.5 ns at tt and 3.75 ns at ss.
-The stalls fall 3.2 to 4.8 ns after that step. Neither drive_drv4 nor interlock has a step in
-which the pad falls to iovss, and both ran at every step.
+The figures move little with the step, except the pad's move in a dead time. That move is read at
+the run's own time points and rose from 0.014 to 0.031 of VDDIO/4 at tt between 50 ps and 1 ns, far
+below the row's limit of 0.10. The settling miss moved by 13 % at most.
 
-100 ps is the smallest step that ran every bench at both corners. The benches keep 500 ps,
-which leaves a margin above the edge between a stall and a run, since that edge moves with
-the layout and the sizes.
-
-The figures moved little with the step. ``drive_drv4.sink_ma`` and ``drive_drv4.source_ma``
-were the same to five digits at every step, and ``interlock.overlap_ps`` was 0 in every run.
-``interlock.order_ns`` stayed within 1.000 to 1.033 ns at tt and 1.572 to 1.616 ns at ss, and
-``deadtime_drv4.min_ps`` within 875 to 893 ps at tt and 1369 to 1377 ps at ss, over the runs
-that finished. ``level.max_error`` grew with the step, from 1.2e-7 of VDDIO/4 at 20 ps and tt
-to 4.8e-5 at 1 ns and ss, and stayed far below its limit in every run.
+Which steps stall moves with the netlist, so the study must be run again after every change of the
+cell's layout or of a bench. A bench that stalls in the sign-off fails its rows, and no row is read
+from a shorter run.
 
 Runs
 ----
 
-All 56 runs were made on 19 December 2026 between 22:15 and 22:31 UTC, with at most three at a
-time and one ngspice thread a run. Each ran from the repository root as
-
-.. code-block:: sh
-
-   signoff sim signoff/ugstair.toml BENCH --corner CORNER --at max_step=STEP \
-       --out /tmp/steps/BENCH.CORNER.STEP
-
-for BENCH in level, drive_drv4, interlock and deadtime_drv4, CORNER in tt and ss, and STEP in
-the table. Without ``--schematic``, each run extracted ``build/gds/ugs_drv4.gds`` with Magic
-into ``netlists/ugs_drv4.spice`` under its ``--out`` folder and simulated that netlist. The
-extracted netlist holds the transistors, the four pad diodes and the coupling capacitances,
-and no resistances. All 56 extractions gave the same netlist, and netgen matched it to
-``cells/ugs_drv4.cdl`` in every run. The layout was rebuilt while the study ran. The five
-level runs at tt with 5, 20, 50, 100 and 500 ps had first run on the earlier layout, so they
-were run again on the later one between 22:27 and 22:31 UTC, and the table gives the repeated
-runs. The schematic was not run in this study.
+``python3 -m studies.step_size --jobs 6`` ran from the repository's root on 20 December 2026
+from 12:57:16 to 13:00:34 UTC, with ngspice-45, one ngspice thread a run and at most six runs at a
+time. It made 12 ``signoff sim`` runs and 72 counted runs and wrote the results above. All 12
+extractions gave the same netlist, and netgen matched it to ``cells/ugs_drv4.cdl`` in each. The decks still held their
+earlier maximum step of 500 ps, which the study overrides in each run. Each run
+keeps its deck and log under ``build/studies/step_size``. ``tests/test_step_size.py`` tests the
+deck edit, the classing of runs and the choice with synthetic input, and runs a counted deck in
+ngspice both ways.

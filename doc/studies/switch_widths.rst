@@ -64,6 +64,15 @@ the chosen sizes. It does not repeat the search, which takes about a quarter of 
 other cases hold the ranking just past each bound, the order of the knobs, the count limit and
 the choice of the runner-up with synthetic candidates.
 
+The search ran with the earlier staircase bench, whose levels were ideal sources at i·VDDIO/4 and
+whose selects stepped at the full period, with the benches' earlier maximum step of 500 ps. The
+staircase bench now holds the levels on 15 pF tanks and steps at 0.9 of the period (see
+"ugs_drv4", Benches), and with it the chosen sizes miss by 0.26 of a step at tt on the schematic,
+while the ss run does not finish within the study's run limit. The tables below are therefore kept
+as the record of that search, and the test that measures the chosen sizes again is a listed miss
+until the search is run again with the drivers' redesign. When the study is run, the selects of the
+staircase bench step at 0.9 of each period of the table.
+
 .. include:: switch_widths_results.rst
 
 Choice
