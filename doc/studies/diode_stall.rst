@@ -112,7 +112,9 @@ Runs
 ``python3 -m studies.diode_stall`` (also run by ``make studies``) ran from the repository's root
 on this machine on 20 December 2026, from 12:19:40 to 12:20:09 UTC, with ngspice-45, one ngspice
 thread a run and four runs at a time. It made 52 ngspice runs (4 sweeps and 48 transients) in
-29 s and wrote the results above. Each run keeps its deck and output in a folder of its own
+29 s and wrote the results above. It was run again shortly before 12:57 UTC the same day, after each
+control block was made to quit so that batch mode does not run the transient a second time, and wrote
+the same results byte for byte. Each run keeps its deck and output in a folder of its own
 under ``build/studies/diode_stall``. The options are ``--jobs`` (4 by default), ``--work`` and
 ``--results``. ``tests/test_diode_stall.py`` runs the whole study again and fails unless it
 rebuilds the committed results byte for byte. It also checks the jump of the dantenna at ss
