@@ -175,10 +175,10 @@ Two rows are not met and stand in ``signoff/pending``. drv4_settle is missed at 
 worst steps are those into iovss and iovdd, and each switch conducts for only 1.07 to 1.87 ns of a
 2.25 ns step at tt and 1.47 to 2.70 ns of a 3.375 ns step at ss, because the interlock, the go gates
 and the tapers take the rest of each step. With ideal levels at the full period the same cell missed
-by 0.052 at tt in the sign-off run of 04:18 UTC that day. drv4_driver_energy is 42.5 pJ against 16 pJ. The wiring of the two driver rows slows
-every gate that drives a net read by all five drivers and carries about 10 pJ of the driver energy,
-beside the 32.6 pJ that the schematic draws (see "Driver energy of ugs_drv4", Redesign). The least dead
-time at tt is above the aim of 400 ps.
+by 0.052 at tt in the sign-off run of 04:18 UTC that day. drv4_driver_energy is 42.5 pJ against 16 pJ.
+The wiring of the two driver rows slows every gate that drives a net read by all five drivers and
+carries about 10 pJ of the driver energy, beside the 32.6 pJ that the schematic draws (see "Driver
+energy of ugs_drv4", Redesign). The least dead time at tt is above the aim of 400 ps.
 
 Abutment
 --------
