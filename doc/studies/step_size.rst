@@ -40,14 +40,13 @@ Results
 
 .. include:: step_size_results.rst
 
-Every bench ran at every corner with 200 ps and with 2 ns. The benches keep 200 ps, which also keeps
-the interpolated crossing times close to those of the smaller steps. Stalls came at 50 and 100 ps
-and, for the energy bench at ss, at 500 ps and 1 ns, so neither a smaller nor a larger step is
-safer as such. Every stall falls about 1 ns after the pad leaves iovss (34.7 ns at ss in the dead
-time and energy benches) or a few ns after it reaches iovss (164.7 ns in the level bench). The node that
-ngspice names is the dantenna's internal node or, in the decks that read gate-source voltages
-through ``par()``, one of the nodes that ngspice builds for those expressions, or the level source
-of the energy bench.
+Every bench ran at every corner with 200 ps and with 2 ns. The benches use 200 ps, whose timing
+figures lie within 3 % of those at 50 ps at tt. Stalls came at 50 and 100 ps and, for the energy
+bench at ss, at 500 ps and 1 ns, so neither a smaller nor a larger step is safer as such. The stalls
+of the dead time and energy benches fall about 1 ns after the pad leaves iovss (34.7 ns at ss), and
+the stall of the level bench a few ns after the pad reaches iovss (164.7 ns). The node that ngspice
+names is the dantenna's internal node, or one of the nodes that ngspice builds for the ``par()``
+expressions of a deck, or the level source of the energy bench.
 
 The figures move little with the step, except the pad's move in a dead time. That move is read at
 the run's own time points and rose from 0.014 to 0.031 of VDDIO/4 at tt between 50 ps and 1 ns, far
