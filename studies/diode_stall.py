@@ -9,7 +9,7 @@ from pathlib import Path
 from scipy import constants
 
 from studies import spice
-from studies.report import rst_table
+from studies.report import rst_table, step_label
 from tech.kitfiles import KitError, default_pdk_root, kit_file, read_text, write_atomic
 
 PROGRAM = "diode_stall"
@@ -291,12 +291,6 @@ RAMPS = (Ramp("fall 20 ns", 0.4, 0.0, 20e-9), Ramp("fall 2 ns", 0.4, 0.0, 2e-9),
          Ramp("rise 20 ns", 0.0, 0.4, 20e-9), Ramp("rise 2 ns", 0.0, 0.4, 2e-9))
 
 
-def step_label(seconds):
-    if seconds >= 1e-9:
-        return f"{seconds * 1e9:g} ns"
-    return f"{seconds * 1e12:g} ps"
-
-
 @dataclass(frozen=True)
 class Outcome:
     corner: str
@@ -467,7 +461,7 @@ def outcome_table(results):
 
 
 def stall_table(results):
-    head = ["corner", "ramp", "max step", "stalled at (ns)", "node", "pad by hand (V)", "3·n·Vt darea (V)"]
+    head = ["corner", "ramp", "max step", "stalled at (ns)", "node", "pad without diodes (V)", "3·n·Vt darea (V)"]
     card = results.devices["dantenna"][0].card
     rows = []
     for found in results.transients:
@@ -520,8 +514,8 @@ def render_results(results):
               f"{RAMP_START * 1e9:g} ns. Each run stops {SETTLE * 1e9:g} ns after its ramp ends, with the "
               f"maximum step of its column, and is limited to {COUNT} time points.", ""]
     lines += outcome_table(results) + [""]
-    lines += ["Stalls, with the time and node of ngspice's \"Timestep too small\" line. The pad by hand is "
-              "the pad of the ramp, R1 and C1 alone at that time.", ""]
+    lines += ["Stalls, with the time and node of ngspice's \"Timestep too small\" line. The pad without diodes "
+              "is the pad that the ramp, R1 and C1 alone give at that time.", ""]
     lines += stall_table(results) + [""]
     lines += count_table(results) + [""]
     return "\n".join(lines).rstrip() + "\n"

@@ -5,3 +5,8 @@ def rst_table(heading, rows, indent=""):
     rule = indent + "  ".join("=" * width for width in widths)
     body = [indent + "  ".join(str(cell).ljust(width) for cell, width in zip(line, widths)).rstrip() for line in lines]
     return [rule, body[0], rule, *body[1:], rule]
+
+
+def step_label(seconds):
+    """A time step in ps below 1 ns and in ns from there."""
+    return f"{seconds * 1e9:g} ns" if seconds >= 1e-9 else f"{seconds * 1e12:g} ps"

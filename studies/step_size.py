@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from studies.report import rst_table
+from studies.report import rst_table, step_label
 from studies.spice import SpiceError, stopped
 from tech.kitfiles import KitError, write_atomic
 
@@ -58,10 +58,6 @@ class Outcome:
             return f"not done in {COUNT} points"
         failed = [name for name in FIGURES[self.bench] if self.figures.get(name) is None]
         return "ran" if not failed else f"ran, no {', '.join(failed)}"
-
-
-def step_label(seconds):
-    return f"{seconds * 1e9:g} ns" if seconds >= 1e-9 else f"{seconds * 1e12:g} ps"
 
 
 def spice_step(seconds):

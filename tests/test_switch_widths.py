@@ -11,7 +11,8 @@ from studies import switch_widths as sweep
 # period. With tanks at the shortest step the chosen sizes miss 0.26 of a step at tt on the schematic, and the
 # ss run does not finish within the study's run limit. The table stays until the search is run again.
 KNOWN_MISSES = {
-    "test_miss_chosen_sizes_measure_as_committed": "figures measured with the earlier staircase bench",
+    "test_miss_chosen_sizes_measure_as_committed": "listed miss: the committed figures were measured with the earlier "
+    "staircase bench of ideal levels at the full step period, and the search has not run with the tank bench yet",
 }
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -337,7 +338,7 @@ def test_committed_sizes_are_the_chosen_ones():
     assert (ROOT / "cells" / "ugs_drv4.toml").read_text() == sweep.dump_sizes(committed)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss")
+@pytest.mark.xfail(strict=True, reason=KNOWN_MISSES["test_miss_chosen_sizes_measure_as_committed"])
 def test_miss_chosen_sizes_measure_as_committed(tmp_path):
     with open(ROOT / "cells" / "ugs_drv4.toml", "rb") as handle:
         committed = tomllib.load(handle)

@@ -56,8 +56,8 @@ not done in 100000 points
 
 Anything else (another error, or a run that ends short of its stop time without either line)
 fails the study. Only runs that ran are read for figures. For every stall the study also gives
-the pad of the source, R1 and C1 alone at the stall time (pad by hand), which leaves the diodes
-out.
+the pad that the source, R1 and C1 alone give at the stall time (pad without diodes), worked out
+in closed form.
 
 Results
 -------
@@ -69,15 +69,15 @@ The tables below were written by ``python3 -m studies.diode_stall`` with ngspice
 The dantenna's reverse current jumps at 3·n·Vt of darea at both corners, from 0.234 to 35.0 pA
 at tt and from 1.587 to 379.3 pA at ss. The step matches the soft-breakdown term of darea to
 four digits at tt and within 0.2 % at ss. With nbv = 48.9 the breakdown voltage that ngspice
-fits to ibv at bv lies below zero (by hand, about -20 V at 25 °C and -10 V at 125 °C, against +4
-and +6 V for dparea), so below -3·n·Vt the diode takes its breakdown branch at once instead of
+fits to ibv at bv lies below zero (about -20 V at 25 °C and -10 V at 125 °C, against +4 and +6 V
+for dparea, worked out from ngspice's fit and not read from a run), so below -3·n·Vt the diode takes its breakdown branch at once instead of
 the usual reverse branch, and the breakdown term appears in full at 3·n·Vt. The charge stored in
 the subcircuit steps with the current, by 0.0247 fC at tt and 0.265 fC at ss, which is about
 darea's transit time of 700 ns times the current step.
 
 The dpantenna has no breakdown jump. With nbv = 11.85 the breakdown term of dparea at 3·n·Vt is
 below 1e-6 pA at both corners. Its only jump, at ss, lowers the current by 0.12 pA at 3·n·Vt of
-dpperim, which by hand is the size of dpperim's recombination current (isr) there, and its
+dpperim, which is the size that dpperim's recombination current (isr) has there from its card, and its
 charge step is negligible because tt of dpperim is 1 ps.
 
 Every stall names ``d.x1.d1#internal``, the internal node of darea in the dantenna, and every
@@ -87,16 +87,16 @@ fall at 1 and 10 ps. The rising ramps never stall, but at small maximum steps th
 their stop time within the count, at tt with 1 and 10 ps and at ss with up to 500 ps for the
 20 ns rise and up to 100 ps for the 2 ns rise.
 
-The pad by hand lies 4 to 6 mV below darea's 3·n·Vt at every stall. The hand figure leaves out
+The pad without diodes lies 4 to 6 mV below darea's 3·n·Vt at every stall. That figure leaves out
 the diodes. Their capacitance, about 1 % of the pad's, holds the falling pad about 1 mV higher.
 At ss, where the pad falls at about 20 mV/ns, the junction capacitance of darea (about 32 fF)
 carries about 0.6 uA, and across darea's series resistance (rs over the area, 6.3 kohm) this
-adds about 4 mV of reverse bias at the junction. By hand, the junction therefore passes 3·n·Vt
-at the stall. There the charge of darea changes by ΔQ with no change of voltage, which the
+adds about 4 mV of reverse bias at the junction. These estimates put the junction at 3·n·Vt at the
+stall. There the charge of darea changes by ΔQ with no change of voltage, which the
 integration cannot follow with any time step.
 
-A one-off diagnostic made by hand with altered copies of the model lines, not part of this
-study, ran the lone dantenna on the pad through without nbv or without tt and still stalled
+A one-off diagnostic run outside this study, with altered copies of the model lines in a scratch
+folder, ran the lone dantenna on the pad through without nbv or without tt and still stalled
 without isr.
 
 Limits
@@ -114,7 +114,8 @@ on this machine on 20 December 2026, from 12:19:40 to 12:20:09 UTC, with ngspice
 thread a run and four runs at a time. It made 52 ngspice runs (4 sweeps and 48 transients) in
 29 s and wrote the results above. It was run again shortly before 12:57 UTC the same day, after each
 control block was made to quit so that batch mode does not run the transient a second time, and wrote
-the same results byte for byte. Each run keeps its deck and output in a folder of its own
+the same results byte for byte. It was run once more at 13:49 UTC, when the column of the pad
+without diodes was renamed, and every figure came out the same. Each run keeps its deck and output in a folder of its own
 under ``build/studies/diode_stall``. The options are ``--jobs`` (4 by default), ``--work`` and
 ``--results``. ``tests/test_diode_stall.py`` runs the whole study again and fails unless it
 rebuilds the committed results byte for byte. It also checks the jump of the dantenna at ss
