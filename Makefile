@@ -11,7 +11,7 @@ TABLES = build/tech/rules.toml build/tech/padring.toml
 STEP = build/benches/step_period.inc
 LAYOUT_SOURCES = layout/devices.py layout/padslot.py tech/rules.toml tech/padring.toml tech/mim.py
 
-.PHONY: all gds lef schematic tables segments extract signoff test pytest views tech studies clean
+.PHONY: all gds lef schematic tables segments extract antenna signoff test pytest views tech studies clean
 
 all: signoff
 
@@ -58,6 +58,10 @@ build/tech/padring.toml: tech/read_io_lef.py
 # delivered cells only, because signoff run extracts the abutment rows itself
 extract: gds
 	signoff extract $(CONFIG) $(CELLS)
+
+# the kit's antenna rules, which the sign-off's drc leaves out
+antenna: gds
+	$(PYTHON) -m layout.antenna $(CELLS)
 
 signoff: gds lef schematic tables segments extract
 	signoff run $(CONFIG)

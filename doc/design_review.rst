@@ -54,7 +54,7 @@ First review
      - The pad's dantenna and dpantenna diodes stall ngspice transients at some maximum steps, and at 125 C also at 20 ps.
      - high
      - Every bench uses one maximum step that runs at both corners on the extracted netlist, and each bench has a short ``minutes`` limit. The stall is numerical: the kit's dantenna steps its current and stored charge at 3·n·Vt of reverse bias in ngspice, so no step is safe in every netlist, and the step study is run again after each change of the layout or a bench.
-     - The ``ugs_drv4`` benches at tt and ss in every sign-off run, where a stalled bench fails its rows. The pad diode stall study (``doc/studies/diode_stall.rst``, ``tests/test_diode_stall.py``) shows the step with the lone diodes, and the step study (``doc/studies/step_size.rst``, ``tests/test_step_size.py``) chose 200 ps from counted runs of every bench on the extracted cell.
+     - The ``ugs_drv4`` benches at tt and ss in every sign-off run, where a stalled bench fails its rows. The pad diode stall study (``doc/studies/diode_stall.rst``, ``tests/test_diode_stall.py``) shows the step with the lone diodes, and the step study (``doc/studies/step_size.rst``, ``tests/test_step_size.py``) chose 200 ps from counted runs of every bench on the extracted cell, and ran again on the cell of the driver repair. The switch-width search measures every candidate's energy bench at ss too, because the sizes that it first chose stalled that bench at every step.
    * - P2
      - Switches 0 and N see the full rail, and the kit draws its pad-connected clamps at L = 0.6 um.
      - medium
@@ -120,7 +120,7 @@ Driver budget, tank plates and sequencer rules
      - The gate swing of an opening switch kicks the floating pad by a few percent of a step, which uses up the settling budget if the pad is read before the next switch closes, and trips a literal reversal test at power-up.
      - medium
      - The miss of a step is read when its switch stops conducting, the pad's move during a dead time has its own row, and the power-up bench counts a reversal only beyond a quarter of VDDIO/N.
-     - Rows drv4_settle and drv4_float_move on ``benches/staircase_drv4.sp`` at both corners, with their stand-in cases in ``tests/test_bench_measures.py``. drv4_float_move is met at both corners. drv4_settle stands in ``signoff/pending``. Pending: the staircase bench on ``ugs_out4`` and the power_up row.
+     - Rows drv4_settle and drv4_float_move on ``benches/staircase_drv4.sp`` at both corners, with their stand-in cases in ``tests/test_bench_measures.py``. drv4_float_move and drv4_settle are met at both corners. Pending: the staircase bench on ``ugs_out4`` and the power_up row.
    * - D3
      - With S_0 = !s_1 a code such as 0100 gives two selects, and S_0 with S_4 joins iovdd to iovss.
      - medium
@@ -143,17 +143,17 @@ Driver repair and baseline
      - Switch gates that settle at ss in a 2.75 ns conduction window need about 8.5 pJ a cycle, and tapers, crowbar and a least-size interlock at the present ratios bring the drivers to about 22 pJ, beyond the 16 pJ row at 2.5 ns steps.
      - high
      - The row stays at 16 pJ. The step period is chosen by the switch-width search (E2), and the repair reports the least driver energy at which every other row holds.
-     - Row drv4_driver_energy on ``benches/energy_drv4.sp`` at tt, 42.5 pJ in ``signoff/pending``. Pending: the drivers' redesign by the search, with its closing figures.
+     - Row drv4_driver_energy on ``benches/energy_drv4.sp`` at tt, 41.2 pJ in ``signoff/pending``, the least driver energy at which every other row of ``ugs_drv4`` holds at both corners in the sign-off run of 16:33 UTC on 20 December 2026. The split of that energy by part and by net is the run of ``python3 -m studies.drv4_energy`` in "Driver energy of ugs_drv4", Driver repair.
    * - E2
      - At ss the sweep up must finish within half of a 40 ns period, so steps up to 3.4 ns at tt keep toggle_rate, and the plan took 2.5 ns.
      - medium
      - The step period is chosen by the switch-width search from its per-period results, at most the period that keeps toggle_rate at ss with a 10 % margin, and ugs_seq4's step delay follows it. The period is written once, in the ``[step]`` table of ``cells/ugs_drv4.toml``, which the search writes with the sizes.
-     - ``benches/step_period.inc``, written from that table, gives every ``ugs_drv4`` deck, the tank bench and the studies their period (``tests/test_step_period.py``, and the sign-off's rebuilt check of the include). Pending: the search's choice of the period, and the toggle row on ``ugs_out4``.
+     - The switch-width search (``python3 -m studies.switch_widths``, "Switch widths", Step period) works out the longest period, 3.04 ns, sizes at 2.5, 2.75 and 3 ns on the extracted layout and chose 3 ns, the period with the least energy at 5 pF among sizes that meet every binding row (``test_longest_period_by_hand``, ``test_search_periods_just_past_each_step`` and the choice cases in ``tests/test_switch_widths.py``). ``benches/step_period.inc``, written from the ``[step]`` table, gives every ``ugs_drv4`` deck, the tank bench and the studies their period (``tests/test_step_period.py``, and the sign-off's rebuilt check of the include). Pending: the toggle row on ``ugs_out4`` and the step delay of ``ugs_seq4``.
    * - E3
      - With 15 pF tanks the steps into iovss and iovdd start 4/13 of VDDIO from their level, 1.23 steps, and a tank step settles through the tank and the load in series, so a miss measured with ideal levels is not the miss on ``ugs_out4``.
      - high
      - ``benches/staircase_drv4.sp`` holds t1 to t3 on 15 pF tanks started at the model's after-fall levels and reads each miss against the tank's own voltage.
-     - Row drv4_settle at both corners, 0.166 at tt and 0.261 at ss, in ``signoff/pending``. ``test_staircase_tanks_start_after_a_fall``, ``test_staircase_tank_step_against_the_model`` and ``test_staircase_rail_step_against_the_model`` in ``tests/test_bench_measures.py`` compare the bench with the charge-sharing model for ideal switches.
+     - Row drv4_settle at both corners, met with 0.036 at tt and 0.048 at ss in the sign-off run of 16:33 UTC on 20 December 2026. ``test_staircase_tanks_start_after_a_fall``, ``test_staircase_tank_step_against_the_model`` and ``test_staircase_rail_step_against_the_model`` in ``tests/test_bench_measures.py`` compare the bench with the charge-sharing model for ideal switches.
    * - E4
      - The sequencer's row allowed 2.0 to 3.0 ns of step delay, and the drivers were benched at 2.5 ns only, where a sequencer at 2.3 ns passes its own row and gives about twice the miss.
      - high

@@ -74,15 +74,15 @@ For the present sizes of ugs_drv4, ``python3 -m model.energy`` gives at tt:
    ideal          13.61      0.2500
    ripple         3.141      0.0577
    settling           0      0.0000
-   gates           10.6      0.1946
-   drivers        13.25      0.2433
+   gates          9.274      0.1703
+   drivers        13.11      0.2408
    sequencer          0      0.0000
-   total           40.6      0.7456
+   total          39.14      0.7189
    switch       gate fF   driver fF  turns on
-   0              67.26       145.4         1
-   1              57.59       145.4         2
-   2              169.9       179.2         2
-   3              134.8       138.6         2
+   0              89.68       133.2         1
+   1              50.39       145.4         2
+   2              132.1       179.2         2
+   3              107.9       138.6         2
    4              181.2       144.7         1
 
 and ``python3 -m model.energy --corner ss`` gives:
@@ -94,15 +94,15 @@ and ``python3 -m model.energy --corner ss`` gives:
    ideal          11.25      0.2500
    ripple         2.596      0.0577
    settling           0      0.0000
-   gates           8.32      0.1849
-   drivers        10.39      0.2309
+   gates          7.283      0.1618
+   drivers        10.28      0.2285
    sequencer          0      0.0000
-   total          32.55      0.7234
+   total          31.41      0.6981
    switch       gate fF   driver fF  turns on
-   0              63.77         138         1
-   1              54.34         138         2
-   2                161       170.1         2
-   3              128.4       131.4         2
+   0              85.03       126.4         1
+   1              47.55         138         2
+   2              125.2       170.1         2
+   3              102.7       131.4         2
    4              173.3       137.2         1
 
 Checks

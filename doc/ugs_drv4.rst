@@ -50,7 +50,7 @@ Layout
 
 The cell fills one 80 by 180 um slot of ``sg13g2_ioSite`` sites and carries every band of ``tech/padring.toml`` across its full width. The bands of one net are joined by via arrays where they overlap, and Metal2 straps at the left and right edges join the separate iovss and iovdd bands. The vdd and vss bands on Metal3 do not overlap the same net's bands on Metal4, so each of these nets comes in two pieces, which the ring joins.
 
-The NMOS switches lie under the lower iovss bands, the PMOS switches and the dpantenna pair under the iovdd bands, and the dantenna pair under the pad straps. Metal2 straps carry the pad from the pin up to the PMOS drains. The drivers sit in two rows of hv gates around a Metal1 routing channel between y = 127 um and the core bands, and Metal2 trunks at the left edge bring the selects in from the core edge and the gate nets down to the switches.
+The NMOS switches lie under the lower iovss bands, the PMOS switches and the dpantenna pair under the iovdd bands, and the dantenna pair under the pad straps. Metal2 straps carry the pad from the pin up to the PMOS drains. The drivers sit in two rows of hv gates around a Metal1 routing channel between y = 127 um and the core bands, and Metal2 trunks at the left edge bring the selects in from the core edge and the gate nets down to the switches. The gates are placed by kind in the schematic's order: the senses and relays, the go gates, the intent inverters, the taper stages and the arbiters. Of the four placements that the layout generator can draw, this one drew the least iovdd energy on the extracted cell (see "Driver energy of ugs_drv4", Floor plan).
 
 The layout uses no kit cell or PCell. It is drawn with gdstk from ``tech/rules.toml``, and every contact array is drawn at exactly the least contact spacing.
 
@@ -58,13 +58,14 @@ Benches
 -------
 
 The cell's own benches in ``benches/`` drive it as ``ugs_out4`` will. The selects step at the
-sequencer's step period, which ``cells/ugs_drv4.toml`` holds once in its ``[step]`` table: 2.5 ns at
-tt, and 1.5 times that at ss until ``ugs_seq4`` is measured. ``python3 -m benches.step_period`` writes
+sequencer's step period, which ``cells/ugs_drv4.toml`` holds once in its ``[step]`` table: 3 ns at
+tt, chosen by the switch-width search (see "Switch widths", Step period), and 1.5 times that at ss
+until ``ugs_seq4`` is measured. ``python3 -m benches.step_period`` writes
 it into ``benches/step_period.inc``, which every deck of the cell, the tank bench and the studies
 include. The dead time and energy benches step at the period.
 
 The staircase bench steps at the shortest step that the sequencer's step delay may take, 0.9 of the
-period (2.25 ns at tt and 3.375 ns at ss), and holds t1 to t3 on 15 pF tanks on iovss started at the
+period (2.7 ns at tt and 4.05 ns at ss), and holds t1 to t3 on 15 pF tanks on iovss started at the
 levels that the charge-sharing model gives after a fall, (3i+1)/13 of VDDIO. After one warm-up cycle it
 reads, over two cycles, each step's gap between the pad and its own level when the switch stops
 conducting, and the pad's largest move while no switch conducts. With tanks the steps into iovss and
@@ -100,8 +101,9 @@ Results
 -------
 
 The figures below are from ``signoff run signoff/ugstair.toml`` on the extracted netlist, run on
-2026-12-20 from 13:01 to 13:08 UTC (``build/signoff/ugstair/spec/values.csv`` and the benches' run
-logs). Each row is one of the configuration's own rows on the benches in ``benches/``.
+2026-12-20 from 16:33 to 16:41 UTC (``build/signoff/ugstair/spec/values.csv`` and the benches' run
+logs), with the sizes and the 3 ns step period that the switch-width search chose. Each row is one
+of the configuration's own rows on the benches in ``benches/``.
 
 .. list-table::
    :header-rows: 1
@@ -112,12 +114,12 @@ logs). Each row is one of the configuration's own rows on the benches in ``bench
      - ss
    * - drv4_level, largest gap between the pad and the selected level (of VDDIO/4)
      - at most 0.02
-     - 1.0e-5
-     - 5.8e-6
+     - 8.0e-6
+     - 4.6e-6
    * - drv4_sink, switch 0 with the pad held at iovdd (mA)
      - at least 4.0 at tt, 2.3 at ss
-     - 11.0
-     - 6.55
+     - 14.7
+     - 8.69
    * - drv4_source, switch 4 with the pad held at iovss (mA)
      - at least 4.0 at tt, 2.3 at ss
      - 10.7
@@ -128,8 +130,8 @@ logs). Each row is one of the configuration's own rows on the benches in ``bench
      - 0
    * - drv4_interlock_order, switch 3 on after switch 1 off (ns)
      - at least 0
-     - 0.78
-     - 1.24
+     - 0.79
+     - 1.26
    * - drv4_interlock_together, two or more switches conducting while s0 rises with s2 and with s4 (ps)
      - at most 0
      - 0
@@ -140,45 +142,53 @@ logs). Each row is one of the configuration's own rows on the benches in ``bench
      - 1
    * - drv4_dead_time, least time with no switch conducting (ps)
      - at least 50
-     - 486
-     - 845
+     - 463
+     - 834
    * - drv4_settle, largest miss of a level when its switch stops conducting (of VDDIO/4)
      - at most 0.05
-     - 0.166
-     - 0.261
+     - 0.036
+     - 0.048
    * - drv4_float_move, largest move of the pad in a dead time (of VDDIO/4)
      - at most 0.10
-     - 0.022
-     - 0.014
+     - 0.013
+     - 0.012
    * - drv4_driver_energy, iovdd energy a cycle with 1 fF (pJ)
      - at most 16 at tt
-     - 42.5
-     - 33.7
+     - 41.2
+     - not a row
    * - drv4_energy_load, energy a cycle with 5 pF, iovdd and levels (pJ)
      - none
-     - 56.3
-     - 45.2
+     - 55.1
+     - 44.3
    * - drv4_peak_driver and drv4_peak_load, peak iovdd current with 1 fF and 5 pF (mA)
      - none
-     - 3.57 and 6.71
-     - 2.88 and 4.03
+     - 3.84 and 6.35
+     - 2.45 and 3.88
    * - drv4_energy_model and drv4_driver_model, the energy model for the drawn sizes with ideal levels (pJ)
      - none
-     - 37.5 and 23.8
-     - 30.0 and 18.7
+     - 36.0 and 22.4
+     - 28.8 and 17.6
 
 drc, lvs, pex, lef, original, rebuilt and logic pass in the same run, and the contact-spacing fault
 fails drc. The kit's DRC deck runs without its antenna and density rules, which signoff leaves out for
-a single cell. Every ugs_drv4 bench ran through at both corners.
+a single cell. ``python3 -m layout.antenna ugs_drv4 ugs_tank`` (``make antenna``) runs the kit's
+antenna deck (``run_drc.py --antenna_only``) on both drawn cells and finds no marker, and pytest runs
+the same check. Every ugs_drv4 bench ran through at both corners.
 
-Two rows are not met and stand in ``signoff/pending``. drv4_settle is missed at both corners. The
-worst steps are those into iovss and iovdd, and each switch conducts for only 1.07 to 1.87 ns of a
-2.25 ns step at tt and 1.47 to 2.70 ns of a 3.375 ns step at ss, because the interlock, the go gates
-and the tapers take the rest of each step. With ideal levels at the full period the same cell missed
-by 0.052 at tt in the sign-off run of 04:18 UTC that day. drv4_driver_energy is 42.5 pJ against 16 pJ.
-The wiring of the two driver rows slows every gate that drives a net read by all five drivers and
-carries about 10 pJ of the driver energy, beside the 32.6 pJ that the schematic draws (see "Driver
-energy of ugs_drv4", Redesign). The least dead time at tt is above the aim of 400 ps.
+The drivers were repaired by sizing on the extracted layout at step periods from 2.5 ns up to 3 ns,
+the longest that keeps toggle_rate at ss with a 10 % margin (see "Switch widths"). At 3 ns each row
+but the driver energy holds at both corners, and drv4_settle, which the cell missed by 0.166 at tt and
+0.261 at ss at 2.5 ns, now holds with 0.048 at ss. Switch 0 is drawn as four fingers of 8 um, 32 um in
+all, so that the energy bench at ss runs through. The sizes that the search first chose settled with
+24 um, but stalled that bench at every maximum step (see "Switch widths", Method).
+
+drv4_driver_energy is 41.2 pJ against 16 pJ and stands in ``signoff/pending``. The schematic draws
+31.1 pJ and the wiring of the two driver rows adds 18.2 pJ, less 8.1 pJ for the junctions that the
+drawn fingers share (see "Driver energy of ugs_drv4", Driver repair). The least dead time at tt is
+above the aim of 400 ps. The staircase bench's dead times, from one switch's turn-off to the next
+one's turn-on, are 0.49 to 1.25 ns of each 2.7 ns step at tt and 0.84 to 1.95 ns of each 4.05 ns step
+at ss, so the interlock's handover between two switches takes up to half of a step, in which no
+switch conducts.
 
 Abutment
 --------

@@ -1,4 +1,5 @@
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -12,6 +13,10 @@ from tech.kitfiles import KitError
 ROOT = Path(__file__).resolve().parent.parent
 SELECTS = [f"s{k}" for k in range(5)]
 GATES = ["g0", "g1", "g2", "gb3", "gb4"]
+# The gate orders that the driver rows were drawn in, the first of them the cell's. Each is measured in the
+# study "Driver energy of ugs_drv4", section Floor plan.
+PLACEMENTS = ("kinds", "interlock_first", "drivers", "tapers_first")
+KINDS = ("sense", "relay", "go", "intent", "taper", "arbiter")
 # The level pins stop short of the left edge, because the kit's fillers and pads carry Metal1 substrate ties out
 # to their own edges and an abutted one would short them.
 PIN_INSET = 1.0
@@ -178,14 +183,55 @@ def measure(tech, gate, rows, length):
     return layout.right, {net: box for net, box in layout.pins.items()}
 
 
-def place_rows(canvas, tech, gates, rows, length, x_start, x_stop, gap, trunk_sides):
-    """Pack the gates into two rows, the second shifted wherever its stubs would block the channel."""
-    measured = [(gate, *measure(tech, gate, rows, length)) for gate in gates]
+def gate_kind(gate):
+    kind = re.match(r"[a-z]+", gate.name).group(0)
+    if kind not in KINDS:
+        raise LayoutError(f"gate {gate.name} is of no kind that the rows place")
+    return kind
+
+
+def halves(measured, gap):
+    """The gates in order, the first half of their width in the first row."""
     total = sum(width + gap for _, width, _ in measured)
     first, second, running = [], [], 0.0
     for item in measured:
         (first if running + item[1] / 2 < total / 2 else second).append(item)
         running += item[1] + gap
+    return first, second
+
+
+def split_rows(measured, gap, placement):
+    """The two rows of gates for a placement: by kind in the schematic's order (kinds), the interlock of all
+    five drivers at the start of both rows (interlock_first), each driver's gates together (drivers), or the
+    taper stages next to the gate trunks (tapers_first)."""
+    if placement == "kinds":
+        return halves(measured, gap)
+    if placement == "drivers":
+        order = ("arbiter", "intent", "go", "taper", "sense", "relay")
+        return halves(sorted(measured, key=lambda item: (int(re.search(r"\d", item[0].name).group(0)),
+                                                         order.index(gate_kind(item[0])))), gap)
+    if placement == "tapers_first":
+        order = ("taper", "sense", "relay", "go", "intent", "arbiter")
+        return halves(sorted(measured, key=lambda item: order.index(gate_kind(item[0]))), gap)
+    if placement == "interlock_first":
+        first = [item for item in measured if gate_kind(item[0]) in ("sense", "relay", "go")]
+        second = [item for item in measured if gate_kind(item[0]) in ("arbiter", "intent")]
+        total = sum(width + gap for _, width, _ in measured)
+        running = sum(width + gap for _, width, _ in first)
+        for item in (item for item in measured if gate_kind(item[0]) == "taper"):
+            if running + item[1] / 2 < total / 2:
+                first.append(item)
+                running += item[1] + gap
+            else:
+                second.append(item)
+        return first, second
+    raise LayoutError(f"no placement {placement!r}, only {', '.join(PLACEMENTS)}")
+
+
+def place_rows(canvas, tech, gates, rows, length, x_start, x_stop, gap, trunk_sides, placement="kinds"):
+    """Pack the gates into two rows, the second shifted wherever its stubs would block the channel."""
+    measured = [(gate, *measure(tech, gate, rows, length)) for gate in gates]
+    first, second = split_rows(measured, gap, placement)
 
     router = Router(canvas)
     for net, (x, side) in trunk_sides.items():
@@ -234,12 +280,13 @@ def draw_row(canvas, placed, rows, length, x_start, x_end):
         canvas.place(Box(ntap.x0, ntap.y0 + rule("Cnt_c") - rule("M1_c1"), ntap.x1, ntap.y1 - rule("Cnt_c") + rule("M1_c1")))
 
 
-def drivers(canvas, tech, slot, drv, trunk_sides, left_band):
+def drivers(canvas, tech, slot, drv, trunk_sides, left_band, placement):
     rule = canvas.rule
     gates = drv.gates
     rows = row_geometry(canvas, max(gate.n_width for gate in gates), max(gate.p_width for gate in gates))
     x_stop = slot["width"] - 4.0
-    placed, router = place_rows(canvas, tech, gates, rows, drv.length, left_band + 0.6, x_stop, 0.6, trunk_sides)
+    placed, router = place_rows(canvas, tech, gates, rows, drv.length, left_band + 0.6, x_stop, 0.6, trunk_sides,
+                                placement)
     (row_a, end_a), (row_b, end_b) = placed
     row_end = max(end_a, end_b)
     channel = router.assign()
@@ -260,7 +307,7 @@ def drivers(canvas, tech, slot, drv, trunk_sides, left_band):
     return router, (vss_a, vdd_a, vss_b, vdd_b), row_end
 
 
-def build(tech, slot, drv):
+def build(tech, slot, drv, placement="kinds"):
     canvas = Canvas(tech, "ugs_drv4")
     rule = canvas.rule
     width, height = slot["width"], slot["height"]
@@ -275,7 +322,7 @@ def build(tech, slot, drv):
 
     # drivers
     trunk_sides = {net: (trunk_x[net], "above" if net in SELECTS else "below") for net in SELECTS + GATES}
-    router, rails, row_end = drivers(canvas, tech, slot, drv, trunk_sides, left_band)
+    router, rails, row_end = drivers(canvas, tech, slot, drv, trunk_sides, left_band, placement)
     vss_a, vdd_a, vss_b, vdd_b = rails
     for net in SELECTS:
         router.far[net] = height - 0.5
@@ -462,11 +509,12 @@ def main(argv=None):
     parser.add_argument("--padring", default=str(ROOT / "tech" / "padring.toml"))
     parser.add_argument("--sizes", default=str(schematic.SIZES))
     parser.add_argument("--out", default=str(ROOT / "build" / "gds" / "ugs_drv4.gds"))
+    parser.add_argument("--placement", default=PLACEMENTS[0], help=", ".join(PLACEMENTS))
     arguments = parser.parse_args(argv)
     try:
         tech, slot = load_templates(arguments.rules, arguments.padring)
         drv = schematic.load(arguments.sizes)
-        canvas = build(tech, slot, drv)
+        canvas = build(tech, slot, drv, arguments.placement)
     except (LayoutError, NetlistError, KitError, KeyError, ValueError, OSError) as error:
         print(f"ugs_drv4: {error}", file=sys.stderr)
         return 1

@@ -5,17 +5,23 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from cells.netlist import NetlistError
-from cells.ugs_drv4 import SIZES, load, step_period
+from cells.netlist import NetlistError, load_sizes
+from cells.ugs_drv4 import SIZES, Drv4, load, step_period
+from layout.devices import LayoutError, write_gds
+from layout.padslot import load_templates
+from layout.ugs_drv4 import PLACEMENTS, build
 from studies.report import rst_table
-from studies.spice import SpiceError, corner, model_lines, need, run
+from studies.spice import SpiceError, corner, extract, model_lines, need, run
 from tech.corners import CornerError
 from tech.kitfiles import KitError, write_atomic
 
 ROOT = Path(__file__).resolve().parents[1]
 PROGRAM = "drv4_energy"
 COMMAND = "python3 -m studies.drv4_energy"
-DEFAULT_NETLISTS = ("tests/cases/ugs_drv4_first.cdl", "cells/ugs_drv4.cdl")
+DEFAULT_NETLISTS = ("tests/cases/ugs_drv4_first.cdl", "tests/cases/ugs_drv4_second.cdl", "cells/ugs_drv4.cdl")
+# the cells drawn and extracted, by their sizes and the schematic that the tables set beside them
+EXTRACTED_CELLS = (("tests/cases/ugs_drv4_second.toml", "tests/cases/ugs_drv4_second.cdl"),
+                   ("cells/ugs_drv4.toml", "cells/ugs_drv4.cdl"))
 DEFAULT_WORK = "build/studies/drv4_energy"
 DEFAULT_RESULTS = "doc/studies/drv4_energy_results.rst"
 CORNERS = ("tt", "ss")
@@ -39,10 +45,14 @@ GROUPS = {
 SEQUENCE = (0, 1, 2, 3, 4, 3, 2, 1)
 EDGE = 100e-12
 LOAD = 1e-15
-MAX_STEP_PS = 500
+# the benches' maximum step, which ran every drv4 bench at both corners in the step study
+MAX_STEP_PS = 200
 WARMUP_CYCLES = 1
 MEASURED_CYCLES = 2
 JOBS = 4
+
+# nets that the testbench holds or drives, so that no driver charges their wiring
+HELD = PORTS
 
 SWITCH = re.compile(r"(?i)^msw(\d+)$")
 DRIVER = re.compile(r"(?i)^m(([a-z]+)\w*)_(\d+)$")
@@ -126,8 +136,8 @@ def logical_lines(path):
     return lines
 
 
-def read_cell(path):
-    """The ugs_drv4 subcircuit of a CDL netlist, its driver gates by name and its switches by index."""
+def subcircuit(path):
+    """The ports of the one ugs_drv4 subcircuit of a netlist, and its card lines, each with its place and words."""
     name, ports, cards, closed = None, None, [], False
     for number, line in logical_lines(path):
         words = line.split()
@@ -146,12 +156,18 @@ def read_cell(path):
         elif name is None or closed:
             raise StudyError(f"{where}: line outside the subcircuit: {line}")
         else:
-            cards.append(read_card(words, where))
+            cards.append((where, words, line))
     if name is None or not closed:
         raise StudyError(f"{path}: no complete .SUBCKT")
     if set(ports) != PORTS or len(ports) != len(PORTS):
         raise StudyError(f"{path}: ports {' '.join(ports)} are not those of ugs_drv4")
-    return assemble(path, ports, cards)
+    return ports, cards
+
+
+def read_cell(path):
+    """The ugs_drv4 subcircuit of a CDL netlist, its driver gates by name and its switches by index."""
+    ports, cards = subcircuit(path)
+    return assemble(path, ports, [read_card(words, where) for where, words, _ in cards])
 
 
 def read_card(words, where):
@@ -329,14 +345,21 @@ TOTALS = [Meter("q_total", "-i(Viovdd)"), Meter("e_total", "-v(iovdd)*i(Viovdd)"
 
 
 def deck(cell, corner_name, metered=True):
+    name = "ugs_drv4_metered" if metered else "ugs_drv4_plain"
+    inner = meters(cell) if metered else []
+    title = f"ugs_drv4 driver charge by gate, {Path(cell.path).name}, {corner_name}" \
+        f"{'' if metered else ', without the rewrite'}"
+    _, _, start, stop = timing(corner_name)
+    return testbench(title, corner_name, subckt(cell, name, metered), f"Xdut {' '.join(cell.ports)} {name}",
+                     initial_lines(inner, "xdut."), readout(inner, "xdut.", start, stop, MEASURED_CYCLES))
+
+
+def testbench(title, corner_name, cell_lines, instance, initial, control):
     settings = corner(corner_name)
     vddio = settings["vddio"]
     step, cycle, start, stop = timing(corner_name)
-    name = "ugs_drv4_metered" if metered else "ugs_drv4_plain"
-    inner = meters(cell) if metered else []
     lines = [
-        f"ugs_drv4 driver charge by gate, {Path(cell.path).name}, {corner_name}"
-        f"{'' if metered else ', without the rewrite'}",
+        title,
         "",
         *model_lines(corner_name),
         f".param vddio={vddio:g} vdd={settings['vdd']:g} edge={EDGE:.6g}",
@@ -352,13 +375,13 @@ def deck(cell, corner_name, metered=True):
         f"* one-hot selects {', '.join(str(k) for k in SEQUENCE)}, each replaced by the next at the same instant",
         *select_lines(step, cycle),
         "",
-        *subckt(cell, name, metered),
-        f"Xdut {' '.join(cell.ports)} {name}",
+        *cell_lines,
+        instance,
         "",
         "* iovdd charge and energy, in pC and pJ",
         *(line for meter in TOTALS for line in meter.lines()),
         *initial_lines(TOTALS, ""),
-        *initial_lines(inner, "xdut."),
+        *initial,
         "",
         "* Every switch is off at the operating point, where the pad floats. It starts at 0 V so that the",
         "* operating point converges with the per-gate sources in place.",
@@ -369,7 +392,8 @@ def deck(cell, corner_name, metered=True):
         ".control",
         "run",
         *readout(TOTALS, "", start, stop, MEASURED_CYCLES),
-        *readout(inner, "xdut.", start, stop, MEASURED_CYCLES),
+        *control,
+        "quit",
         ".endc",
         "",
         ".end",
@@ -382,6 +406,147 @@ def run_case(cell, corner_name, folder, metered=True):
     found = run(deck(cell, corner_name, metered), folder, name)
     figures = [meter.figure for meter in TOTALS + (meters(cell) if metered else [])]
     return dict(zip(figures, need(found, figures, name)))
+
+
+# extracted cell
+
+@dataclass
+class Extracted:
+    path: str
+    ports: list
+    lines: list
+    wiring: dict
+
+    def internal(self):
+        return sorted(net for net in self.wiring if net not in HELD)
+
+
+def read_extracted(path):
+    """The ugs_drv4 subcircuit of an extracted netlist, and the parasitic capacitance on each net in F, where a
+    capacitance between two nets counts on both."""
+    ports, cards = subcircuit(path)
+    lines, wiring = [], {}
+    for where, words, line in cards:
+        keyword = words[0].lower()
+        if keyword.startswith("c"):
+            if len(words) != 4:
+                raise StudyError(f"{where}: capacitor {words[0]} needs two nodes and a value")
+            try:
+                value = float(words[3])
+            except ValueError:
+                raise StudyError(f"{where}: capacitor {words[0]} has the value {words[3]!r}") from None
+            for net in words[1:3]:
+                wiring[net.lower()] = wiring.get(net.lower(), 0.0) + value
+        elif not keyword.startswith("x"):
+            raise StudyError(f"{where}: {words[0]} is neither a device instance nor a capacitor")
+        lines.append(line)
+    return Extracted(str(path), ports, lines, wiring)
+
+
+def extracted_deck(cell, corner_name, wiring):
+    name = "ugs_drv4_wired" if wiring else "ugs_drv4_bare"
+    kept = [line for line in cell.lines if wiring or not line.lower().startswith("c")]
+    body = [f".SUBCKT {name} {' '.join(cell.ports)}", *kept, ".ENDS"]
+    title = f"ugs_drv4 driver charge, {Path(cell.path).name}, {corner_name}, " \
+        f"{'with' if wiring else 'without'} its wiring"
+    control = [f"wrdata waves {' '.join(f'v(xdut.{net})' for net in cell.internal())}"] if wiring else []
+    return testbench(title, corner_name, body, f"Xdut {' '.join(cell.ports)} {name}", [], control)
+
+
+def rises(path, nets, start, stop):
+    """Each net's rise summed over the window, in V, from ngspice's wrdata columns of time and value."""
+    try:
+        rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except FileNotFoundError:
+        raise StudyError(f"{path}: no waveforms") from None
+    if not rows or any(len(row) != 2 * len(nets) for row in rows):
+        raise StudyError(f"{path}: expected {2 * len(nets)} columns on every line")
+    try:
+        values = [[float(word) for word in row] for row in rows]
+    except ValueError as error:
+        raise StudyError(f"{path}: {error}") from None
+    found = {net: 0.0 for net in nets}
+    previous = None
+    for row in values:
+        time = row[0]
+        if start <= time <= stop:
+            if previous is not None:
+                for k, net in enumerate(nets):
+                    found[net] += max(0.0, row[2 * k + 1] - previous[2 * k + 1])
+            previous = row
+    if previous is None:
+        raise StudyError(f"{path}: no time point between {start:.6g} and {stop:.6g} s")
+    return found
+
+
+def run_extracted(cell, corner_name, folder):
+    """iovdd charge a cycle without and with the wiring, and the wiring charge of each net a cycle, in pC."""
+    _, _, start, stop = timing(corner_name)
+    found = {}
+    for wiring in (False, True):
+        name = f"{'wired' if wiring else 'bare'}_{corner_name}"
+        figures = run(extracted_deck(cell, corner_name, wiring), folder, name)
+        found[name.split("_")[0]] = dict(zip(["q_total", "e_total"], need(figures, ["q_total", "e_total"], name)))
+    swings = rises(Path(folder) / "waves", cell.internal(), start, stop)
+    found["nets"] = {net: cell.wiring[net] * swings[net] / MEASURED_CYCLES * 1e12 for net in cell.internal()}
+    return found
+
+
+def net_kind(net):
+    return re.sub(r"\d.*", "", net)
+
+
+def wiring_rows(charges, wiring):
+    kinds = {}
+    for net, charge in charges.items():
+        entry = kinds.setdefault(net_kind(net), [0, 0.0, 0.0])
+        entry[0] += 1
+        entry[1] += wiring[net] * 1e15
+        entry[2] += charge
+    total = sum(entry[2] for entry in kinds.values())
+    ordered = sorted(kinds.items(), key=lambda item: (-item[1][2], item[0]))
+    return [[kind, str(count), f"{capacitance:.0f}", f"{charge:.3f}", f"{100 * charge / total:.1f} %"]
+            for kind, (count, capacitance, charge) in ordered]
+
+
+def draw_and_extract(sizes_path, folder, placement=PLACEMENTS[0]):
+    """A ugs_drv4 drawn from its sizes and extracted by the sign-off's own extraction, with the schematic written
+    from the same sizes."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        cell = Drv4(load_sizes(ROOT / sizes_path))
+        tech, slot = load_templates(ROOT / "tech" / "rules.toml", ROOT / "tech" / "padring.toml")
+        canvas = build(tech, slot, cell, placement)
+    except (LayoutError, NetlistError, KitError) as error:
+        raise StudyError(f"{sizes_path}, placement {placement}: {error}") from None
+    write_gds([canvas.cell], str(folder / "ugs_drv4.gds"))
+    (folder / "ugs_drv4.cdl").write_text(cell.cdl())
+    try:
+        netlist, output = extract(folder)
+    except SpiceError as error:
+        raise StudyError(str(error)) from None
+    if netlist is None:
+        raise StudyError(f"signoff extract failed: {output.strip()[-300:]}")
+    return netlist
+
+
+def placement_energy(placement, folder):
+    """iovdd charge and energy a cycle at tt of the present cell drawn with one placement of its driver rows."""
+    cell = read_extracted(draw_and_extract(EXTRACTED_CELLS[-1][0], folder, placement))
+    name = f"wired_{placement}"
+    figures = run(wired_only(cell), folder, name)
+    return dict(zip(["q_total", "e_total"], need(figures, ["q_total", "e_total"], name)))
+
+
+def wired_only(cell):
+    deck_text = extracted_deck(cell, "tt", True)
+    return "\n".join(line for line in deck_text.splitlines() if not line.startswith("wrdata")) + "\n"
+
+
+def extracted_split(sizes_path, folder):
+    cell = read_extracted(draw_and_extract(sizes_path, Path(folder) / "extracted"))
+    return cell, {corner_name: run_extracted(cell, corner_name, Path(folder) / corner_name) for corner_name in CORNERS}
 
 
 # groups
@@ -442,8 +607,31 @@ def run_all(netlists, work):
     return [(label, item, corner_name, future.result()) for (label, item, corner_name), future in zip(cases, futures)]
 
 
-def results(netlists, work):
+def extracted_table(label, corner_name, schematic, found, cell):
+    wired, bare = found["wired"], found["bare"]
+    counted = sum(found["nets"].values())
+    rows = [[f"``{schematic[0]}`` (no wiring, no junction areas)", f"{schematic[1]['q_total']:.3f}",
+             f"{schematic[1]['e_total']:.2f}"],
+            ["extracted devices without the wiring", f"{bare['q_total']:.3f}", f"{bare['e_total']:.2f}"],
+            ["extracted devices and wiring", f"{wired['q_total']:.3f}", f"{wired['e_total']:.2f}"]]
+    return [f".. table:: {label} extracted at {corner_name}, iovdd charge and energy a cycle",
+            "", *rst_table(["netlist", "pC a cycle", "pJ a cycle"], rows, "   "), "",
+            f"The wiring adds {wired['q_total'] - bare['q_total']:.3f} pC a cycle between the two extracted runs, "
+            f"and the nets' wiring capacitance times their rises over the measured cycles gives {counted:.3f} pC. "
+            f"The extracted devices without the wiring draw {bare['q_total'] - schematic[1]['q_total']:+.3f} pC "
+            f"against the schematic.", "",
+            f".. table:: Wiring charge a cycle by kind of net, {label} extracted at {corner_name}", "",
+            *rst_table(["net", "nets", "wiring, fF", "pC a cycle", "share"], wiring_rows(found["nets"], cell.wiring),
+                       "   ")]
+
+
+def results(netlists, work, placements=PLACEMENTS):
     outcomes = run_all(netlists, work)
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        splits = {sizes: pool.submit(extracted_split, sizes, Path(work) / f"extracted_{Path(sizes).stem}")
+                  for sizes, _ in EXTRACTED_CELLS}
+        drawn = {placement: pool.submit(placement_energy, placement, Path(work) / f"placement_{placement}")
+                 for placement in placements}
     lines = [f".. generated by studies/drv4_energy.py; run `{COMMAND}` to rebuild", ""]
     lines += [f"Charge drawn from iovdd a cycle by part, ideal levels i·VDDIO/{LEVELS}, "
               f"{LOAD * 1e15:g} fF load, one-hot selects {', '.join(str(k) for k in SEQUENCE)} with "
@@ -451,6 +639,20 @@ def results(netlists, work):
               f"maximum step {MAX_STEP_PS} ps, from `{COMMAND}`.", ""]
     for label, item, corner_name, figures in outcomes:
         lines += table(label, corner_name, item, figures) + [""]
+    for sizes, schematic_label in EXTRACTED_CELLS:
+        cell, found = splits[sizes].result()
+        for corner_name in CORNERS:
+            schematic = [(label, figures) for label, _, name, figures in outcomes
+                         if name == corner_name and label == schematic_label]
+            if not schematic:
+                raise StudyError(f"the extracted split of {sizes} needs the schematic {schematic_label}")
+            lines += extracted_table(f"``{sizes}``", corner_name, schematic[0], found[corner_name], cell) + [""]
+    if drawn:
+        rows = [[placement, f"{future.result()['q_total']:.3f}", f"{future.result()['e_total']:.2f}"]
+                for placement, future in drawn.items()]
+        lines += [f".. table:: ``{EXTRACTED_CELLS[-1][0]}`` extracted at tt by placement of the driver rows, iovdd "
+                  "charge and energy a cycle", "", *rst_table(["placement", "pC a cycle", "pJ a cycle"], rows, "   "),
+                  ""]
     return "\n".join(lines).rstrip() + "\n", outcomes
 
 

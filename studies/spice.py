@@ -16,6 +16,7 @@ MEASURE = re.compile(r"^(\w+)\s+=\s+(\S+)(?:\s+(?:at|from|to)=\s*\S+)*\s*$")
 RUN_SECONDS = 600
 ROOT = Path(__file__).resolve().parents[1]
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
+CONFIG = "signoff/ugstair.toml"
 STALL = re.compile(r"Timestep too small; time = (\S+), timestep = \S+: trouble with node \"([^\"]+)\"")
 COUNTED = re.compile(r"condition met: stop\s+after\s+(\d+)")
 
@@ -71,6 +72,24 @@ def bench_lines(path, root=ROOT):
             line = f".include {target}"
         lines.append(line)
     return lines
+
+
+def extract(folder, cell="ugs_drv4"):
+    """The layout and schematic in a folder, CELL.gds and CELL.cdl, extracted by the sign-off's own extraction:
+    the extracted netlist, or None, and the extraction's output."""
+    folder = Path(folder).resolve()
+    netlist = folder / f"{cell}.spice"
+    netlist.unlink(missing_ok=True)
+    command = ["signoff", "extract", CONFIG, cell, "-D", f"gds={folder}", "-D", f"cdl={folder}", "-j", "1",
+               "--out", str(folder / "extract"), "--to", str(folder)]
+    try:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise SpiceError("signoff not found") from None
+    output = result.stdout + result.stderr
+    if result.returncode != 0 or not netlist.is_file():
+        return None, output
+    return netlist, output
 
 
 def batch(deck, folder, name="deck", pdk_root=None):

@@ -1,9 +1,12 @@
+import re
+
 import pytest
 
 import studies.drv4_energy as study
-from studies.drv4_energy import (DEFAULT_NETLISTS, RAILS, Gate, StudyError, coupled, deck, initial_lines, main, meters,
-                                 netlist_paths, parts, rail_meters, rail_sources, read_cell, readout, results, run_case,
-                                 subckt, switch_meters, switch_source)
+from studies.drv4_energy import (DEFAULT_NETLISTS, RAILS, Gate, StudyError, coupled, deck, extracted_deck,
+                                 initial_lines, main, meters, netlist_paths, parts, rail_meters, rail_sources,
+                                 read_cell, read_extracted, readout, results, rises, run_case, subckt, switch_meters,
+                                 switch_source, wiring_rows)
 from studies.spice import run
 from support import ROOT, run_module
 
@@ -89,7 +92,10 @@ def test_deck_has_a_title_and_the_tested_maximum_step(tmp_path):
     text = deck(read_cell(hand(tmp_path)), "tt")
     assert text.splitlines()[0].startswith("ugs_drv4 driver charge by gate")
     transient = [line.split() for line in text.splitlines() if line.startswith(".tran")]
-    assert transient == [[".tran", "10p", "6e-08", "0", "500p"]]
+    # three cycles of eight steps at the committed step period
+    stop = 24 * study.step_seconds("tt")
+    assert transient == [[".tran", "10p", f"{stop:.6g}", "0", "200p"]]
+    assert stop == pytest.approx(72e-9)
 
 
 @pytest.mark.parametrize("old, new, words", [
@@ -219,6 +225,89 @@ def test_switch_gate_charge_is_c_times_v_a_cycle(tmp_path, start, stop, cycles, 
     assert found["drawn0"] == pytest.approx(0.0, abs=1e-9)
 
 
+# extracted cell
+
+EXTRACTED = """\
+* extracted by hand
+.subckt ugs_drv4 pad s0 s1 s2 s3 s4 t1 t2 t3 iovdd iovss vdd vss
+X0 enb0 s0 iovdd iovdd sg13_hv_pmos ad=95f pd=0.88u as=0.17p ps=1.68u w=0.5u l=0.45u pre_layout=0
+X1 off0 g0 iovss iovss sg13_hv_nmos ad=95f pd=0.88u as=95f ps=0.88u w=1u l=0.45u pre_layout=0
+Cw0 enb0 off0 2e-15
+Cw1 enb0 iovss 3e-15
+Cw2 g0 vss 1.5e-15
+.ends
+"""
+
+
+def extracted(tmp_path, text=EXTRACTED):
+    path = tmp_path / "ugs_drv4.spice"
+    path.write_text(text)
+    return path
+
+
+def test_wiring_counts_a_coupling_on_both_nets(tmp_path):
+    cell = read_extracted(extracted(tmp_path))
+    assert cell.wiring["enb0"] == pytest.approx(5e-15)
+    assert cell.wiring["off0"] == pytest.approx(2e-15) and cell.wiring["g0"] == pytest.approx(1.5e-15)
+    assert cell.internal() == ["enb0", "g0", "off0"]
+
+
+def test_bare_deck_drops_the_wiring_and_the_wired_one_keeps_it(tmp_path):
+    cell = read_extracted(extracted(tmp_path))
+    bare = extracted_deck(cell, "tt", False)
+    wired = extracted_deck(cell, "tt", True)
+    assert "Cw0" not in bare and "wrdata" not in bare and "X0 enb0 s0" in bare
+    assert "Cw0 enb0 off0 2e-15" in wired
+    assert [line for line in wired.splitlines() if line.startswith("wrdata")] == [
+        "wrdata waves v(xdut.enb0) v(xdut.g0) v(xdut.off0)"]
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("Cw0 enb0 off0 2e-15", "Cw0 enb0 off0 2ff", "capacitor Cw0 has the value '2ff'"),
+    ("Cw0 enb0 off0 2e-15", "Cw0 enb0 2e-15", "capacitor Cw0 needs two nodes and a value"),
+    ("Cw0 enb0 off0 2e-15", "R0 enb0 off0 20", "R0 is neither a device instance nor a capacitor"),
+    (".ends\n", "", "no complete .SUBCKT"),
+    (" vdd vss\n", " vdd\n", "are not those of ugs_drv4"),
+])
+def test_garbled_extracted_netlists_fail(tmp_path, old, new, words):
+    with pytest.raises(StudyError, match=re.escape(words)):
+        read_extracted(extracted(tmp_path, EXTRACTED.replace(old, new)))
+
+
+def test_rises_count_only_the_window(tmp_path):
+    # a net that rises 1 V, falls 1 V and rises 0.5 V inside the window, and rises 2 V before it
+    waves = tmp_path / "waves"
+    points = [(0.0, 0.0), (1e-9, 2.0), (2e-9, 2.0), (3e-9, 3.0), (4e-9, 2.0), (5e-9, 2.5), (6e-9, 0.0)]
+    waves.write_text("".join(f"{time:g} {value:g} {time:g} {value / 2:g}\n" for time, value in points))
+    found = rises(waves, ["a", "b"], 2e-9, 5e-9)
+    assert found == {"a": pytest.approx(1.5), "b": pytest.approx(0.75)}
+
+
+def test_rises_of_garbled_waves_fail(tmp_path):
+    waves = tmp_path / "waves"
+    waves.write_text("0 0 0\n")
+    with pytest.raises(StudyError, match="expected 4 columns"):
+        rises(waves, ["a", "b"], 0, 1)
+    waves.write_text("0 0\n1e-9 x\n")
+    with pytest.raises(StudyError, match="could not convert"):
+        rises(waves, ["a"], 0, 1)
+    waves.write_text("0 0\n1e-9 1\n")
+    with pytest.raises(StudyError, match="no time point between"):
+        rises(waves, ["a"], 2e-9, 3e-9)
+    with pytest.raises(StudyError, match="no waveforms"):
+        rises(tmp_path / "none", ["a"], 0, 1)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_kinds_of_wiring_rank_by_charge(order):
+    charges = {"g0": 0.3, "g1": 0.2, "enb0": 0.4}
+    wiring = {"g0": 60e-15, "g1": 50e-15, "enb0": 30e-15}
+    if order:
+        charges = dict(reversed(charges.items()))
+    rows = wiring_rows(charges, wiring)
+    assert rows == [["g", "2", "110", "0.500", "55.6 %"], ["enb", "1", "30", "0.400", "44.4 %"]]
+
+
 # the study on the netlists
 
 @pytest.fixture(scope="module")
@@ -241,9 +330,10 @@ def test_parts_add_up_to_the_total(study_run):
 
 def test_published_rows_add_up(study_run):
     text, _ = study_run
-    rows = [line.split() for line in text.splitlines() if line.startswith("   ") and line.split()[-1] == "%"]
+    parts_text = text[:re.search(r"(?m)^\.\. table:: .* extracted at ", text).start()]
+    rows = [line.split() for line in parts_text.splitlines() if line.startswith("   ") and line.split()[-1] == "%"]
     tables = [rows[k:k + 7] for k in range(0, len(rows), 7)]
-    assert len(tables) == 4
+    assert len(tables) == 6
     for table in tables:
         assert table[-1][0] == "total"
         charges = [float(row[-3]) for row in table]
@@ -265,3 +355,21 @@ def test_energy_agrees_with_a_run_without_the_rewrite(study_run, tmp_path):
     plain = run_case(read_cell(ROOT / DEFAULT_NETLISTS[0]), "tt", tmp_path, metered=False)
     assert first["e_total"] == pytest.approx(plain["e_total"], rel=0.02)
     assert first["e_total"] == pytest.approx(3.3 * first["q_total"], rel=1e-3)
+
+
+def test_wiring_by_difference_agrees_with_the_nets(study_run):
+    text, _ = study_run
+    pairs = re.findall(r"The wiring adds ([\d.]+) pC a cycle between the two extracted runs, and the nets' wiring "
+                       r"capacitance times their rises over the measured cycles gives ([\d.]+) pC", text.replace("\n", " "))
+    assert len(pairs) == 4
+    for difference, counted in pairs:
+        assert float(counted) == pytest.approx(float(difference), rel=0.2)
+
+
+def test_the_cell_placement_is_the_extracted_cell(study_run):
+    text, _ = study_run
+    present = re.search(r"``cells/ugs_drv4.toml`` extracted at tt, iovdd charge and energy a cycle(.*?)The wiring adds",
+                        text, re.S).group(1)
+    wired = re.search(r"extracted devices and wiring\s+([\d.]+)\s+([\d.]+)", present).groups()
+    placed = re.search(r"(?m)^   kinds\s+([\d.]+)\s+([\d.]+)$", text).groups()
+    assert placed == wired

@@ -455,3 +455,41 @@ def test_nmos_switches_stay_below_the_gate_runs(tmp_path, out_dir, finger, words
     sizes = sizes_with(tmp_path, "switch.2", "w = 120.0\nl = 0.45\nfinger = 6.0\n",
                        f"w = {12 * finger:g}\nl = 0.45\nfinger = {finger}\n")
     draws_or_fails(out_dir, sizes, words)
+
+
+# placements of the driver rows
+
+def first_row_gates(placement, tech, slot):
+    from cells import ugs_drv4 as schematic
+    from layout import ugs_drv4 as generator
+    from layout.devices import Canvas
+    drv = schematic.load(SIZES)
+    rows = generator.row_geometry(Canvas(tech, "rows"), max(gate.n_width for gate in drv.gates),
+                                  max(gate.p_width for gate in drv.gates))
+    measured = [(gate, *generator.measure(tech, gate, rows, drv.length)) for gate in drv.gates]
+    return [gate.name for gate, _, _ in generator.split_rows(measured, 0.6, placement)[0]]
+
+
+def test_cell_rows_are_by_kind_in_schematic_order(tech, slot):
+    names = first_row_gates("kinds", tech, slot)
+    assert names[:7] == ["sense0", "sense1", "sense2", "sense3", "relay3", "sense4", "relay4"]
+
+
+@pytest.mark.parametrize("placement, start", [
+    ("interlock_first", ["sense0", "sense1"]), ("drivers", ["arbiter0", "intent0", "go0", "taper0_1"]),
+    ("tapers_first", ["taper0_1", "taper0_2"]),
+])
+def test_each_trial_placement_starts_where_it_says(placement, start, tech, slot):
+    names = first_row_gates(placement, tech, slot)
+    assert names[:len(start)] == start
+    assert sorted(names + first_row_gates("kinds", tech, slot)) != sorted(2 * names)
+
+
+def test_interlock_first_keeps_the_latch_in_the_second_row(tech, slot):
+    names = first_row_gates("interlock_first", tech, slot)
+    assert not any(name.startswith(("arbiter", "intent")) for name in names)
+    assert all(name.startswith(("sense", "relay", "go", "taper")) for name in names)
+
+
+def test_unknown_placement_fails(tmp_path):
+    expect_failure(tmp_path, "--placement", "spiral", words=["no placement 'spiral', only kinds, interlock_first"])

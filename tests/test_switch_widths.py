@@ -1,24 +1,19 @@
 import math
 import re
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
+from studies import spice
 from studies import switch_widths as sweep
-
-# The search's committed figures were measured with the staircase bench of ideal levels at the full step
-# period. With tanks at the shortest step the chosen sizes miss 0.26 of a step at tt on the schematic, and the
-# ss run does not finish within the study's run limit. The table stays until the search is run again.
-KNOWN_MISSES = {
-    "test_miss_chosen_sizes_measure_as_committed": "listed miss: the committed figures were measured with the earlier "
-    "staircase bench of ideal levels at the full step period, and the search has not run with the tank bench yet",
-}
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE_SIZES = ROOT / "tests" / "cases" / "drv4_sizes.toml"
 RESULTS = ROOT / "doc" / "studies" / "switch_widths_results.rst"
-BOUNDS = {"settle": 0.05, "dead": 50.0, "sink_tt": 4.0, "sink_ss": 2.3, "source_tt": 4.0, "source_ss": 2.3}
+BOUNDS = {"settle": 0.05, "dead": 50.0, "sink_tt": 4.0, "sink_ss": 2.3, "source_tt": 4.0, "source_ss": 2.3,
+          "toggle": 25.0}
 
 
 def good_figures(**changes):
@@ -53,6 +48,12 @@ def test_switch_knob_moves_the_finger_width_at_its_count():
     assert moved["switch"]["2"]["finger"] == 6.5
     assert moved["switch"]["2"]["w"] == pytest.approx(130.0)
     assert start["switch"]["2"]["w"] == 120.0
+
+
+def test_switch_knob_moves_a_micron_a_finger():
+    knob = sweep.knobs(sizes())[2]
+    assert knob.step * sweep.HALF_MICRON == 1.0
+    assert all(knob.step == 1 for knob in sweep.knobs(sizes())[5:])
 
 
 def test_switch_knob_stops_at_two_microns():
@@ -151,7 +152,7 @@ def test_search_walks_to_the_least_energy():
     assert [knob.get(best.sizes) for knob in sweep.knobs(best.sizes)] == target
     assert best.figures["load_tt"] == 30.0
     assert calls[0] == ["start"]
-    assert calls[1] == ["switch 0 finger 4 um to 3.5 um", "switch 0 finger 4 um to 4.5 um"]
+    assert calls[1] == ["switch 0 finger 4 um to 3 um", "switch 0 finger 4 um to 5 um"]
 
 
 def test_search_stops_at_the_count():
@@ -184,7 +185,7 @@ def test_unmeasured_start_is_left_for_any_measured_move():
         return [(None, "stalled") if label == "start" else (good_figures(), None) for label in labels]
 
     best, seen, _ = sweep.search(sizes(), judge, BOUNDS, evaluations=3)
-    assert best.label == "switch 0 finger 4 um to 3.5 um"
+    assert best.label == "switch 0 finger 4 um to 3 um"
     assert seen[0].reason == "stalled"
 
 
@@ -223,12 +224,154 @@ def test_sense_trip_of_a_balanced_inverter(tmp_path):
 def test_undrawable_candidate_is_not_measured(tmp_path):
     start = sizes()
     tall = sweep.knobs(start)[2].set(start, 40)
-    assert sweep.drawable(start) is None
-    assert sweep.drawable(tall).startswith("layout: the switches reach y = ")
-    judge = sweep.spice_judge(tmp_path)
-    (figures, reason), = judge(["tall"], [tall])
+    netlist, reason = sweep.extract(tall, tmp_path / "tall")
+    assert netlist is None and reason.startswith("layout: the switches reach y = ")
+    with ThreadPoolExecutor(2) as pool:
+        judge = sweep.spice_judge(tmp_path, 2.5e-9, pool)
+        (figures, reason), = judge(["tall"], [tall])
     assert figures is None and reason.startswith("layout: ")
-    assert not list(tmp_path.glob("candidate001/*"))
+    assert not list(tmp_path.glob("candidate001/*_tt"))
+
+
+def test_candidate_is_extracted_from_its_own_layout(tmp_path):
+    start = sizes()
+    wide = sweep.knobs(start)[0].set(start, sweep.knobs(start)[0].get(start) + sweep.SWITCH_STEP)
+    netlist, reason = sweep.extract(wide, tmp_path / "wide")
+    assert reason is None
+    widths = {line.split()[0]: line for line in netlist.read_text().splitlines() if " pad " in f" {line} "}
+    drawn = [line for line in widths.values() if "sg13_hv_nmos" in line and "l=0.6u" in line]
+    finger = wide["switch"]["0"]["finger"]
+    assert drawn and all(f"w={finger:g}u" in line for line in drawn)
+
+
+def test_missing_signoff_fails(tmp_path, monkeypatch):
+    def absent(*arguments, **keywords):
+        raise FileNotFoundError("signoff")
+    monkeypatch.setattr(spice.subprocess, "run", absent)
+    with pytest.raises(sweep.StudyError, match="signoff not found"):
+        sweep.extract(sizes(), tmp_path)
+
+
+def test_failed_extraction_is_not_measured(tmp_path, monkeypatch):
+    def failing(*arguments, **keywords):
+        return spice.subprocess.CompletedProcess(arguments, 1, "", "SIGNOFF ERROR: no such cell")
+    monkeypatch.setattr(spice.subprocess, "run", failing)
+    netlist, reason = sweep.extract(sizes(), tmp_path)
+    assert netlist is None and reason.startswith("extraction failed")
+    assert "no such cell" in (tmp_path / "extract.log").read_text()
+
+
+# step periods
+
+def test_longest_period_by_hand():
+    # half of 40 ns less 10 % is 18.18 ns, less 4.5 ns leaves 13.68 ns for three steps at 1.5 times the period
+    assert sweep.longest_period(25, 1.5) == pytest.approx((20e-9 / 1.1 - 4.5e-9) / 4.5, rel=1e-12)
+    assert sweep.longest_period(25, 1.5) == pytest.approx(3.0404e-9, rel=1e-4)
+
+
+@pytest.mark.parametrize("toggle, ratio", [(0, 1.5), (-25, 1.5), (25, 0.9), (float("nan"), 1.5)])
+def test_longest_period_refuses_bad_input(toggle, ratio):
+    with pytest.raises(sweep.StudyError, match="no step period"):
+        sweep.longest_period(toggle, ratio)
+
+
+@pytest.mark.parametrize("longest, wanted", [
+    (3.0404e-9, [2.5e-9, 2.75e-9, 3e-9]),
+    (3e-9, [2.5e-9, 2.75e-9, 3e-9]),
+    (2.999e-9, [2.5e-9, 2.75e-9]),
+    (2.5e-9, [2.5e-9]),
+])
+def test_search_periods_just_past_each_step(longest, wanted):
+    assert sweep.search_periods(longest) == pytest.approx(wanted, rel=1e-12)
+
+
+def test_period_below_the_first_fails():
+    with pytest.raises(sweep.StudyError, match="less than the first period of 2.5 ns"):
+        sweep.search_periods(2.49e-9)
+
+
+def test_ss_runs_at_the_slow_ratio():
+    assert sweep.step_parameters(sizes(), 3e-9) == {"tt": {"step_period": "3n"}, "ss": {"step_period": "4.5n"}}
+    assert sweep.with_period(sizes(), 2.75e-9)["step"]["period_ns"] == 2.75
+    assert sizes()["step"]["period_ns"] == 2.5
+
+
+def test_sizes_without_a_step_table_fail():
+    broken = sizes()
+    del broken["step"]
+    with pytest.raises(sweep.StudyError, match="missing \\[step\\]"):
+        sweep.step_parameters(broken, 3e-9)
+
+
+def candidate(rank, label="best"):
+    return sweep.Candidate(label, sizes(), good_figures(), None, rank)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_the_period_whose_best_ranks_first_is_chosen(order):
+    searches = {2.5e-9: (candidate((0, 40.0)), [], 60), 3e-9: (candidate((0, 35.0)), [], 60)}
+    if order:
+        searches = dict(reversed(searches.items()))
+    assert sweep.choose(searches)[0] == 3e-9
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_a_period_that_meets_beats_one_that_misses(order):
+    searches = {2.5e-9: (candidate((1, 0.01)), [], 60), 3e-9: (candidate((0, 60.0)), [], 60)}
+    if order:
+        searches = dict(reversed(searches.items()))
+    assert sweep.choose(searches)[0] == 3e-9
+
+
+def test_equal_ranks_take_the_shorter_period():
+    searches = {3e-9: (candidate((0, 35.0)), [], 60), 2.75e-9: (candidate((0, 35.0)), [], 60)}
+    assert sweep.choose(searches)[0] == 2.75e-9
+
+
+# stalled runs
+
+def stall(folder, name):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.out").write_text('doAnalyses: TRAN:  Timestep too small; time = 3e-08, timestep = 2.5e-22: '
+                                        'trouble with node "d.xdut.xdn1.d1#internal"\n')
+    return sweep.SpiceError(f"{name}: ngspice exited 1, see {folder / (name + '.out')}")
+
+
+def test_a_stalled_run_is_run_again_at_the_next_step(tmp_path, monkeypatch):
+    decks = []
+
+    def fake(deck, folder, name, measures=False):
+        decks.append(deck)
+        if len(decks) == 1:
+            raise stall(Path(folder), name)
+        return {"settle_error": 0.01}
+
+    monkeypatch.setattr(sweep, "run", fake)
+    found = sweep.run_bench("staircase_drv4", "cell.spice", "ss", {"step_period": "4.5n"}, tmp_path)
+    assert found == {"settle_error": 0.01}
+    assert ".param max_step=150p" not in decks[0] and decks[1].splitlines()[-2] == ".param max_step=150p"
+
+
+def test_a_run_that_stalls_at_every_step_fails(tmp_path, monkeypatch):
+    def fake(deck, folder, name, measures=False):
+        raise stall(Path(folder), name)
+
+    monkeypatch.setattr(sweep, "run", fake)
+    with pytest.raises(sweep.SpiceError, match="staircase_drv4_ss_100p"):
+        sweep.run_bench("staircase_drv4", "cell.spice", "ss", {}, tmp_path)
+
+
+def test_another_failure_is_not_run_again(tmp_path, monkeypatch):
+    calls = []
+
+    def fake(deck, folder, name, measures=False):
+        calls.append(name)
+        raise sweep.SpiceError(f"{name}: dead_ps reads 'failed'")
+
+    monkeypatch.setattr(sweep, "run", fake)
+    with pytest.raises(sweep.SpiceError, match="reads 'failed'"):
+        sweep.run_bench("staircase_drv4", "cell.spice", "tt", {}, tmp_path)
+    assert calls == ["staircase_drv4_tt"]
 
 
 # inputs
@@ -275,21 +418,6 @@ def test_missing_row_fails(tmp_path):
         sweep.limits(config)
 
 
-def test_every_driver_net_carries_its_wire_load():
-    text = sweep.schematic(sizes())
-    loads = {line.split()[1]: line.split()[3] for line in text.splitlines() if line.startswith("Cwire_")}
-    assert loads["enb3"] == "30f" and loads["off0"] == "30f" and loads["gob4"] == "20f" and loads["want1"] == "15f"
-    assert loads["d2_2"] == "8f" and loads["seen3"] == "8f" and loads["g1"] == "60f" and loads["gb4"] == "42f"
-    assert len(loads) == 5 * 4 + 8 + 2 + 5
-    assert text.index("Cwire_") < text.index(".ENDS")
-    assert "Cwire_" not in sweep.schematic(sizes(), wires=False)
-
-
-def test_net_without_a_wire_load_fails():
-    with pytest.raises(sweep.StudyError, match="no wire load for net busy0"):
-        sweep.wire_load("busy0")
-
-
 def test_corner_supplies_come_after_the_deck():
     text = sweep.bench_deck("staircase_drv4", "cell.spice", "ss", {"hold": "2n"})
     lines = text.splitlines()
@@ -308,13 +436,13 @@ def test_missing_bench_fails():
 def test_failed_run_leaves_no_figures():
     found = {key: {"settle_error": 0.01, "dead_ps": 300.0, "float_move": 0.01, "sink_ma": 8.0, "source_ma": 8.0,
                    "driver_pj": 20.0, "load_pj": 30.0} | {f"miss{step}": 0.01 for step in range(9, 25)}
-             for key in sweep.jobs()}
+             for key in sweep.jobs(slow_energy=True)}
     figures, reason = sweep.summary(found)
     assert reason is None and figures["load_tt"] == 30.0
-    found[("staircase_drv4", "ss", None)] = sweep.SpiceError("staircase_drv4_ss: ngspice exited 1")
+    found[("staircase_drv4", "ss")] = sweep.SpiceError("staircase_drv4_ss: ngspice exited 1")
     figures, reason = sweep.summary(found)
     assert figures is None and "exited 1" in reason
-    del found[("staircase_drv4", "ss", None)]
+    del found[("staircase_drv4", "ss")]
     figures, reason = sweep.summary(found)
     assert figures is None and "staircase_drv4 at ss" in reason
 
@@ -338,18 +466,15 @@ def test_committed_sizes_are_the_chosen_ones():
     assert (ROOT / "cells" / "ugs_drv4.toml").read_text() == sweep.dump_sizes(committed)
 
 
-@pytest.mark.xfail(strict=True, reason=KNOWN_MISSES["test_miss_chosen_sizes_measure_as_committed"])
-def test_miss_chosen_sizes_measure_as_committed(tmp_path):
+def test_chosen_sizes_measure_as_committed(tmp_path):
     with open(ROOT / "cells" / "ugs_drv4.toml", "rb") as handle:
         committed = tomllib.load(handle)
-    found = sweep.evaluate([(committed, tmp_path)], slow_energy=True)[0]
+    period = committed["step"]["period_ns"] * 1e-9
+    with ThreadPoolExecutor(4) as pool:
+        (found, reason), = sweep.evaluate([(committed, tmp_path)], period, pool, slow_energy=True)
+    assert reason is None, reason
     table = table_after("Figures of the chosen sizes")
     assert table[3:-1] == sweep.rst_table(["figure", "tt", "ss"], sweep.figure_rows(found))[3:-1]
     figures, reason = sweep.summary(found)
     assert reason is None, reason
-    assert math.isfinite(figures["driver_tt"])
-
-
-def test_misses_are_listed():
-    misses = {name for name in globals() if name.startswith("test_miss_")}
-    assert misses == set(KNOWN_MISSES)
+    assert sweep.score(figures, sweep.limits())[0] == 0

@@ -53,15 +53,14 @@ over a supply current would read about 1.7 % low. The total iovdd charge and ene
 in the same way at the testbench's iovdd source.
 
 The testbench holds t1 to t3 at ideal levels i·VDDIO/4 and loads the pad with 1 fF. Ideal
-one-hot selects at VDDIO step through switches 0, 1, 2, 3, 4, 3, 2, 1 and back to 0, every
-2.5 ns at tt and every 3.75 ns at ss, with 100 ps edges, and each select falls as the next one
-rises. One cycle of eight steps warms the cell up, and the meters are read at the start and
-end of the two cycles after it and halved. The maximum step is 500 ps (see "Transient maximum
-step"). The kit's hv MOS, capacitor and diode models of each corner are loaded, and every device
+one-hot selects at VDDIO step through switches 0, 1, 2, 3, 4, 3, 2, 1 and back to 0 at the step
+period of ``cells/ugs_drv4.toml`` (3 ns at tt and 4.5 ns at ss), with 100 ps edges, and each
+select falls as the next one rises. One cycle of eight steps warms the cell up, and the meters are
+read at the start and end of the two cycles after it and halved. The maximum step is the benches'
+200 ps (see "Transient maximum step"). The kit's hv MOS, capacitor and diode models of each corner are loaded, and every device
 of the netlist becomes an instance of the kit's subcircuit of the same name. Every switch is off
-at the operating point, where the pad floats, so the pad starts at 0 V. The four runs (two
-netlists at two corners) go in parallel, each in its own folder under
-``build/studies/drv4_energy`` with one ngspice thread.
+at the operating point, where the pad floats, so the pad starts at 0 V. The runs go four at a time, each in
+its own folder under ``build/studies/drv4_energy`` with one ngspice thread.
 
 A switch gate held off also takes charge when the pad moves, through its gate overlap. For an
 NMOS switch that charge comes from iovss through the stage that holds the gate low, and the
@@ -86,61 +85,128 @@ Checks
   first cell above zero,
 - the total iovdd energy of the first cell at tt against a run of the same testbench on the
   netlist without the rewrite, within 2 %,
+- the extracted netlist's reader on a hand netlist, with a coupling capacitance counted on both of its
+  nets, and its failures on a garbled value, a card of another kind, a missing ``.ends`` and other
+  ports,
+- the rise of a net summed over the measured window of a hand waveform, and the failures of a
+  garbled or empty one,
+- the kinds of net ranked by charge with unequal charges in both orders,
+- the wiring charge by difference of the two extracted runs against the nets' wiring times their
+  rises, within 20 % at both corners and for both extracted cells,
+- the cell's own placement against the extracted run of the present cell, which must agree to the
+  last printed digit,
 - a run of the whole study, whose results must equal the committed ones byte for byte.
 
 After a change of the cell, ``python3 -m studies.drv4_energy`` (or ``make studies``) writes the
 results again.
 
+Extracted cell
+--------------
+
+The study also draws the second and the present cell from their sizes with
+``layout/ugs_drv4.py``, extracts each with ``signoff extract`` and runs the extracted netlist in
+the same testbench twice: once as extracted, and once with every parasitic capacitor
+left out, which keeps the drawn devices with their junction areas. The difference of the two
+totals is the wiring's charge a cycle. The extracted netlist names its nets as the schematic
+does, so the study also books the wiring by net: the parasitic capacitance on each net of the
+cell, a capacitance between two nets counted on both, times the net's rises summed over the
+measured cycles, from the run's waveforms. The sum over the nets is a second figure of the
+wiring's charge beside the difference of the runs. It counts a coupling capacitance as a load
+to ground, so it misses the extra charge when two coupled nets move apart at once and counts
+too much when they move together. The study's table groups the nets by kind, the name without
+its driver number: ``g`` and ``gb`` are the switch gates, ``d`` the nets between taper stages,
+``gob`` the go gates' outputs, ``want`` the intent inverters' outputs, ``enb`` the arbiters'
+outputs, ``off`` and ``seen`` the senses' outputs, and ``go`` and ``arbiter`` the inner nodes of
+their series stacks. The ports are held by the testbench and left out.
+
+Floor plan
+----------
+
+The layout generator draws the driver rows in one of four gate orders (``--placement``): by kind
+in the schematic's order, which the cell uses (``kinds``), the interlock gates of all five
+drivers at the start of both rows with the taper stages after them (``interlock_first``), each
+driver's gates together (``drivers``), and the taper stages first, next to the trunks of the gate
+nets (``tapers_first``). The study draws the present cell in each, extracts it and runs it at tt
+as above. The ``kinds`` row is the cell's own layout, so it equals the present cell's extracted
+run.
+
 Results
 -------
 
 The tables below were written by ``python3 -m studies.drv4_energy`` with ngspice 45 and the
-kit's mos, cap and dio sections of each corner. The first cell is
-``tests/cases/ugs_drv4_first.cdl`` and the present cell ``cells/ugs_drv4.cdl``.
+kit's mos, cap and dio sections of each corner, every run at the present step period of 3 ns at
+tt and 4.5 ns at ss. The first cell is ``tests/cases/ugs_drv4_first.cdl``, the second cell, as
+the search sized it at 2.5 ns before the driver repair, ``tests/cases/ugs_drv4_second.cdl`` and
+``tests/cases/ugs_drv4_second.toml``, and the present cell ``cells/ugs_drv4.cdl`` and
+``cells/ugs_drv4.toml``.
 
 .. include:: drv4_energy_results.rst
 
 First cell
 ----------
 
-The interlock takes the largest part of the first cell's iovdd charge, 5.426 pC of 14.203 pC a
-cycle at tt (38.2 %) and 4.753 pC of 12.315 pC at ss (38.6 %). The taper stages come next with
-32.5 % at tt and the switch gates with 20.3 %. Crowbar is small, 7.6 % at tt for both groups
-together, and the rest is 1.3 %. The switch gates take 2.889 pC at tt, of which 0.337 pC
-exceeds the iovdd current of their driving stages at the same instant. The other 2.552 pC is
-12 % above the energy model's gate term for these sizes (7.534 pJ, 2.283 pC, which
-``python3 -m model.energy`` printed for the first cell's sizes), which charges every gate at a
-fixed channel voltage.
+The interlock takes the largest part of the first cell's iovdd charge, 5.280 pC of 14.209 pC a
+cycle at tt (37.2 %) and 4.666 pC of 12.336 pC at ss (37.8 %). The taper stages come next with
+31.5 % at tt and the switch gates with 20.8 %. Crowbar is 9.3 % at tt for both groups together,
+and the rest is 1.3 %. The switch gates take 2.954 pC at tt, of which 0.373 pC exceeds the iovdd
+current of their driving stages at the same instant. The other 2.581 pC is 13 % above the energy
+model's gate term for these sizes (7.534 pJ, 2.283 pC, which ``python3 -m model.energy`` printed
+for the first cell's sizes), which charges every gate at a fixed channel voltage.
 
-On the schematic the first cell draws 46.87 pJ (14.203 pC) a cycle at tt. This is 13 % below
-the 53.7 pJ (16.3 pC) of the extracted cell, within the 10 to 20 % expected for the wiring that
-the schematic leaves out, and still nearly three times the 16 pJ allowed. The interlock alone
-is 17.9 pJ at tt and the taper stages 15.3 pJ, so no single part can be cut far enough to meet
-the row.
+On the schematic the first cell draws 46.89 pJ (14.209 pC) a cycle at tt. The extracted first
+cell drew 53.7 pJ (16.3 pC) at 2.5 ns steps (see "ugs_drv4" in the architecture), so the
+schematic leaves out about 13 % of it, and it is still nearly three times the 16 pJ allowed. The
+interlock alone is 17.4 pJ at tt and the taper stages 14.8 pJ, so no single part can be cut far
+enough to meet the row.
 
 Limits
 ------
 
-Only the schematic netlists were run, at tt and ss, with the 1 fF load. The extracted netlist,
-whose devices are numbered and carry no gate names, the stated load, a real sequencer and the
-level tanks were not run. The crowbar meter counts every instant at which a gate both draws
-from iovdd and returns charge to iovss, also when the two currents serve different nets (the
-inner node of a series stack), so it is an upper bound of the through current.
+Every run has the 1 fF load and ideal levels. The stated load, a real sequencer and the level
+tanks are not run. The crowbar meter counts every instant at which a gate both draws from iovdd
+and returns charge to iovss, also when the two currents serve different nets (the inner node of a
+series stack), so it is an upper bound of the through current. The parts by gate are split on the
+schematic only, because the extracted devices carry no gate names, and the extracted cell is
+split by net instead.
 
 Redesign
 --------
 
-The present cell replaces the first cell's interlock of NOR4, busy and enable gates with an
+The second cell replaces the first cell's interlock of NOR4, busy and enable gates with an
 arbiter latch, an intent inverter and a go gate for each switch (see "ugs_drv4", Circuit), and
-its taper stages and switches come from the switch-width sweep. On the schematic it draws 9.890
-pC (32.64 pJ) a cycle at tt against the first cell's 14.203 pC. The redesign removes most of the
-first cell's taper charge, 1.888 pC against 4.622 pC, because every stage is sized for its own
+its taper stages and switches come from the switch-width search. On the schematic it draws 9.894
+pC (32.65 pJ) a cycle at tt against the first cell's 14.209 pC. The redesign removes most of the
+first cell's taper charge, 1.853 pC against 4.471 pC, because every stage is sized for its own
 switch instead of one taper for all five, and it removes the free nets of the four other
-drivers, which the first cell charged on every step. The interlock still takes 3.303 pC, because
+drivers, which the first cell charged on every step. The interlock still takes 3.268 pC, because
 the arbiter and go gates are sized to drive the wiring of the nets that every driver reads,
 which the schematic does not carry. The switch gates, which are wider so that the steps settle,
-now take the largest part.
+take the largest part.
 
-On the extracted cell the drivers draw 42.5 pJ a cycle at tt (see "ugs_drv4", Results), so the
-wiring adds about 10 pJ to the schematic's figure. Neither figure meets the 16 pJ of
-drv4_driver_energy, which stands in the pending list.
+Driver repair
+-------------
+
+The present cell keeps the second cell's circuit and floor plan. The switch-width search, now run
+on each candidate's extracted layout at step periods of 2.5 to 3 ns, chose 3 ns and narrower
+switches 1 to 3 (see "Switch widths"). At tt the schematic draws 31.05 pJ a cycle against the
+second cell's 32.65 pJ, and the extracted cell 41.14 pJ against 42.33 pJ, both at 3 ns.
+
+On the extracted cell the wiring takes 5.514 pC of the 12.467 pC a cycle at tt, 44 %, about
+18.2 pJ. Booked by net, 2.94 pC of it lies on the nets of the interlock (``off``, ``enb``, ``gob``,
+``want`` and ``seen``), 1.59 pC on the switch gate nets (``g`` and ``gb``), which run from the
+driver rows at the core edge down to the switches, and 0.44 pC between the taper stages. The nets
+that every driver reads, ``off`` and ``enb``, carry about 30 fF each. The extracted devices
+without the wiring draw 2.457 pC less than the schematic, whose devices take the junction areas
+that the kit's model gives a device of one finger when none are written; the layout shares
+diffusions between fingers. On the schematic the switch gates take 3.248 pC, the interlock gates
+3.273 pC, the taper stages 1.807 pC and crowbar 0.881 pC.
+
+The wiring therefore decides the driver energy as much as the gates do, and it does not follow
+the gate order in the two rows. Each of the three other placements of the generator draws more
+than the committed one, from 42.55 to 44.17 pJ against 41.14 pJ, also the one that puts the
+interlock of all five drivers at the start of both rows. In each placement the nets of the
+interlock cross a channel of 23 tracks between two rows that together span most of the slot, and
+the switch gate nets run about 100 um down to the switches.
+
+Neither the schematic nor the extracted cell meets the 16 pJ of drv4_driver_energy, which stands
+in the pending list with the extracted figure.

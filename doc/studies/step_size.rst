@@ -40,17 +40,18 @@ Results
 
 .. include:: step_size_results.rst
 
-Every bench ran at every corner with 200 ps and with 2 ns. The benches use 200 ps, whose timing
-figures lie within 3 % of those at 50 ps at tt. Stalls came at 50 and 100 ps and, for the energy
-bench at ss, at 500 ps and 1 ns, so neither a smaller nor a larger step is safer as such. The stalls
-of the dead time and energy benches fall about 1 ns after the pad leaves iovss (34.7 ns at ss), and
-the stall of the level bench a few ns after the pad reaches iovss (164.7 ns). The node that ngspice
-names is the dantenna's internal node, or one of the nodes that ngspice builds for the ``par()``
-expressions of a deck, or the level source of the energy bench.
+Every bench ran at every corner with 200 ps, 500 ps, 1 ns and 2 ns on the cell of the driver
+repair, whose step period is 3 ns. The benches keep 200 ps. Stalls came at 50 and 100 ps, at
+39.3 to 41.1 ns at ss, within about 1 ns of the pad's arrival near iovss on the sweep's second
+cycle, so a smaller step is not safer as such. The node that ngspice names is the dantenna's
+internal node or one of the nodes that ngspice builds for the ``par()`` expressions of a deck.
+On the sizes that the switch-width search first chose at 3 ns, with switch 0 as two fingers of
+12 um, the energy bench at ss stalled at every step of the table (see "Switch widths", Method).
 
-The figures move little with the step, except the pad's move in a dead time. That move is read at
-the run's own time points and rose from 0.014 to 0.031 of VDDIO/4 at tt between 50 ps and 1 ns, far
-below the row's limit of 0.10. The settling miss moved by 13 % at most.
+Against 50 ps, the figures at 200 ps differ by 1.6 % in energy at tt, by 1.4 to 5 % in the dead
+times, and by 9 % at tt and 5 % at ss in the settling miss, which is read at the run's own time
+points. The pad's move in a dead time lies between 0.012 and 0.040 of VDDIO/4 over the table, far
+below the row's limit of 0.10.
 
 Which steps stall moves with the netlist, so the study must be run again after every change of the
 cell's layout or of a bench. A bench that stalls in the sign-off fails its rows, and no row is read
@@ -59,11 +60,9 @@ from a shorter run.
 Runs
 ----
 
-``python3 -m studies.step_size --jobs 6`` ran from the repository's root on 20 December 2026
-from 12:57:16 to 13:00:34 UTC, with ngspice-45, one ngspice thread a run and at most six runs at a
-time. It made 12 ``signoff sim`` runs and 72 counted runs and wrote the results above. All 12
-extractions gave the same netlist, and netgen matched it to ``cells/ugs_drv4.cdl`` in each. The decks still held their
-earlier maximum step of 500 ps, which the study overrides in each run. Each run
+``python3 -m studies.step_size --jobs 7`` ran from the repository's root on 20 December 2026
+from 16:29:55 to 16:33:07 UTC, with ngspice-45, one ngspice thread a run and at most seven runs at a
+time. It made 12 ``signoff sim`` runs and 72 counted runs and wrote the results above. Each run
 keeps its deck and log under ``build/studies/step_size``. ``tests/test_step_size.py`` tests the
 deck edit, the classing of runs and the choice with synthetic input, and runs a counted deck in
 ngspice both ways.
