@@ -610,7 +610,8 @@ def run_all(netlists, work):
 def extracted_table(label, corner_name, schematic, found, cell):
     wired, bare = found["wired"], found["bare"]
     counted = sum(found["nets"].values())
-    rows = [[f"``{schematic[0]}`` (no wiring, no junction areas)", f"{schematic[1]['q_total']:.3f}",
+    junctions = bare["q_total"] - schematic[1]["q_total"]
+    rows = [[f"``{schematic[0]}`` (no wiring)", f"{schematic[1]['q_total']:.3f}",
              f"{schematic[1]['e_total']:.2f}"],
             ["extracted devices without the wiring", f"{bare['q_total']:.3f}", f"{bare['e_total']:.2f}"],
             ["extracted devices and wiring", f"{wired['q_total']:.3f}", f"{wired['e_total']:.2f}"]]
@@ -618,8 +619,8 @@ def extracted_table(label, corner_name, schematic, found, cell):
             "", *rst_table(["netlist", "pC a cycle", "pJ a cycle"], rows, "   "), "",
             f"The wiring adds {wired['q_total'] - bare['q_total']:.3f} pC a cycle between the two extracted runs, "
             f"and the nets' wiring capacitance times their rises over the measured cycles gives {counted:.3f} pC. "
-            f"The extracted devices without the wiring draw {bare['q_total'] - schematic[1]['q_total']:+.3f} pC "
-            f"against the schematic.", "",
+            f"Without the wiring the extracted devices draw {abs(junctions):.3f} pC "
+            f"{'less' if junctions < 0 else 'more'} than the schematic.", "",
             f".. table:: Wiring charge a cycle by kind of net, {label} extracted at {corner_name}", "",
             *rst_table(["net", "nets", "wiring, fF", "pC a cycle", "share"], wiring_rows(found["nets"], cell.wiring),
                        "   ")]
