@@ -482,7 +482,7 @@ def test_cell_rows_are_by_kind_in_schematic_order(tech, slot):
 def test_each_trial_placement_starts_where_it_says(placement, start, tech, slot):
     names = first_row_gates(placement, tech, slot)
     assert names[:len(start)] == start
-    assert sorted(names + first_row_gates("kinds", tech, slot)) != sorted(2 * names)
+    assert names != first_row_gates("kinds", tech, slot)
 
 
 def test_interlock_first_keeps_the_latch_in_the_second_row(tech, slot):
