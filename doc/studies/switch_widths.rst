@@ -122,5 +122,5 @@ Limits
 
 The search is a coordinate search with a count limit and a fixed start, so it finds a local
 least and not necessarily the best sizes. The interlock gates, the stage counts and the finger
-widths of the stages are not searched. ``energy_drv4`` at ss is run only for the chosen sizes
-and the runner-up; a run that stalls is shown as such in the tables.
+widths of the stages are not searched. A candidate whose run stalls at every retry step is left
+unmeasured, so the search can pass over sizes that the stall alone rules out.
