@@ -16,7 +16,6 @@ MEASURE = re.compile(r"^(\w+)\s+=\s+(\S+)(?:\s+(?:at|from|to)=\s*\S+)*\s*$")
 RUN_SECONDS = 600
 ROOT = Path(__file__).resolve().parents[1]
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
-CONFIG = "signoff/ugstair.toml"
 STALL = re.compile(r"Timestep too small; time = (\S+), timestep = \S+: trouble with node \"([^\"]+)\"")
 COUNTED = re.compile(r"condition met: stop\s+after\s+(\d+)")
 
@@ -80,7 +79,7 @@ def extract(folder, cell="ugs_drv4"):
     folder = Path(folder).resolve()
     netlist = folder / f"{cell}.spice"
     netlist.unlink(missing_ok=True)
-    command = ["signoff", "extract", CONFIG, cell, "-D", f"gds={folder}", "-D", f"cdl={folder}", "-j", "1",
+    command = ["signoff", "extract", str(corners.CONFIG), cell, "-D", f"gds={folder}", "-D", f"cdl={folder}", "-j", "1",
                "--out", str(folder / "extract"), "--to", str(folder)]
     try:
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)

@@ -11,7 +11,7 @@ from cells.netlist import NetlistError, load_sizes
 from cells.ugs_drv4 import Drv4, read_step
 from layout.devices import LayoutError, write_gds
 from layout.padslot import load_templates
-from layout.ugs_drv4 import build
+from layout.ugs_drv4 import PLACEMENTS, build
 from model.energy import cell_energy
 from model.stepwise import ModelError
 from studies.report import rst_table
@@ -207,8 +207,8 @@ def with_period(sizes, period):
     return moved
 
 
-def extract(sizes, folder):
-    """Draw the candidate and extract it with the sign-off's own extraction: the extracted netlist, or None and
+def extract(sizes, folder, placement=PLACEMENTS[0]):
+    """Draw the sizes and extract them with the sign-off's own extraction: the extracted netlist, or None and
     the reason."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -216,7 +216,7 @@ def extract(sizes, folder):
     try:
         cell = Drv4(sizes)
         tech, slot = load_templates(RULES, PADRING)
-        canvas = build(tech, slot, cell)
+        canvas = build(tech, slot, cell, placement)
     except (LayoutError, NetlistError) as error:
         return None, f"layout: {error}"
     write_gds([canvas.cell], str(folder / "ugs_drv4.gds"))

@@ -228,7 +228,7 @@ def test_switch_gate_charge_is_c_times_v_a_cycle(tmp_path, start, stop, cycles, 
 # extracted cell
 
 EXTRACTED = """\
-* extracted by hand
+* a small extracted netlist written for the test
 .subckt ugs_drv4 pad s0 s1 s2 s3 s4 t1 t2 t3 iovdd iovss vdd vss
 X0 enb0 s0 iovdd iovdd sg13_hv_pmos ad=95f pd=0.88u as=0.17p ps=1.68u w=0.5u l=0.45u pre_layout=0
 X1 off0 g0 iovss iovss sg13_hv_nmos ad=95f pd=0.88u as=95f ps=0.88u w=1u l=0.45u pre_layout=0
@@ -364,12 +364,3 @@ def test_wiring_by_difference_agrees_with_the_nets(study_run):
     assert len(pairs) == 4
     for difference, counted in pairs:
         assert float(counted) == pytest.approx(float(difference), rel=0.2)
-
-
-def test_the_cell_placement_is_the_extracted_cell(study_run):
-    text, _ = study_run
-    present = re.search(r"``cells/ugs_drv4.toml`` extracted at tt, iovdd charge and energy a cycle(.*?)The wiring adds",
-                        text, re.S).group(1)
-    wired = re.search(r"extracted devices and wiring\s+([\d.]+)\s+([\d.]+)", present).groups()
-    placed = re.search(r"(?m)^   kinds\s+([\d.]+)\s+([\d.]+)$", text).groups()
-    assert placed == wired

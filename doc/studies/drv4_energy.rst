@@ -93,8 +93,6 @@ Checks
 - the kinds of net ranked by charge with unequal charges in both orders,
 - the wiring charge by difference of the two extracted runs against the nets' wiring times their
   rises, within 20 % at both corners and for both extracted cells,
-- the cell's own placement against the extracted run of the present cell, which must agree to the
-  last printed digit,
 - a run of the whole study, whose results must equal the committed ones byte for byte.
 
 After a change of the cell, ``python3 -m studies.drv4_energy`` (or ``make studies``) writes the
@@ -126,9 +124,9 @@ The layout generator draws the driver rows in one of four gate orders (``--place
 in the schematic's order, which the cell uses (``kinds``), the interlock gates of all five
 drivers at the start of both rows with the taper stages after them (``interlock_first``), each
 driver's gates together (``drivers``), and the taper stages first, next to the trunks of the gate
-nets (``tapers_first``). The study draws the present cell in each, extracts it and runs it at tt
-as above. The ``kinds`` row is the cell's own layout, so it equals the present cell's extracted
-run.
+nets (``tapers_first``). The study draws the present cell in each of the three others, extracts it
+and runs it at tt as above. The ``kinds`` row is the cell's own layout, so the table takes it from
+the present cell's extracted run.
 
 Results
 -------

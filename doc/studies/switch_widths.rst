@@ -86,9 +86,9 @@ The tables below were written by ``python3 -m studies.switch_widths --workers 7`
 committed period and compares the figures with the table, and checks that
 ``cells/ugs_drv4.toml`` holds the chosen sizes. It does not repeat the search. Its other cases
 hold the ranking just past each bound, the order and step of the knobs, the count limit, the
-longest period by hand and just past each period step, the choice of a period with unequal
-candidates in both orders, the retries of a stalled run and the failures of a candidate that
-cannot be drawn or extracted.
+longest period against the formula above and just past each period step, the choice of a period
+with unequal candidates in both orders, the retries of a stalled run and the failures of a
+candidate that cannot be drawn or extracted.
 
 .. include:: switch_widths_results.rst
 
