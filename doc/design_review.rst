@@ -148,7 +148,7 @@ Driver repair and baseline
      - At ss the sweep up must finish within half of a 40 ns period, so steps up to 3.4 ns at tt keep toggle_rate, and the plan took 2.5 ns.
      - medium
      - The step period is chosen by the switch-width search from its per-period results, at most the period that keeps toggle_rate at ss with a 10 % margin, and ugs_seq4's step delay follows it. The period is written once, in the ``[step]`` table of ``cells/ugs_drv4.toml``, which the search writes with the sizes.
-     - The switch-width search (``python3 -m studies.switch_widths``, "Switch widths", Step period) works out the longest period, 3.04 ns, sizes at 2.5, 2.75 and 3 ns on the extracted layout and chose 3 ns, the period with the least energy at 5 pF among sizes that meet every binding row (``test_longest_period_by_hand``, ``test_search_periods_just_past_each_step`` and the choice cases in ``tests/test_switch_widths.py``). ``benches/step_period.inc``, written from the ``[step]`` table, gives every ``ugs_drv4`` deck, the tank bench and the studies their period (``tests/test_step_period.py``, and the sign-off's rebuilt check of the include). Pending: the toggle row on ``ugs_out4`` and the step delay of ``ugs_seq4``.
+     - The switch-width search (``python3 -m studies.switch_widths``, "Switch widths", Step period) works out the longest period, 3.04 ns, sizes at 2.5, 2.75 and 3 ns on the extracted layout and chose 3 ns, the period with the least energy at 5 pF among sizes that meet every binding row. ``make test`` does not repeat the search, but measures the chosen sizes again at 3 ns on their extracted layout (``test_chosen_sizes_measure_as_committed``) and holds its period arithmetic and choice (``test_longest_period_by_hand``, ``test_search_periods_just_past_each_step`` and the choice cases in ``tests/test_switch_widths.py``). ``benches/step_period.inc``, written from the ``[step]`` table, gives every ``ugs_drv4`` deck, the tank bench and the studies their period (``tests/test_step_period.py``, and the sign-off's rebuilt check of the include). Pending: the toggle row on ``ugs_out4`` and the step delay of ``ugs_seq4``.
    * - E3
      - With 15 pF tanks the steps into iovss and iovdd start 4/13 of VDDIO from their level, 1.23 steps, and a tank step settles through the tank and the load in series, so a miss measured with ideal levels is not the miss on ``ugs_out4``.
      - high
