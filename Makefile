@@ -1,15 +1,18 @@
 PYTHON ?= python3
 CONFIG = signoff/ugstair.toml
-CELLS = ugs_drv4 ugs_tank
+CELLS = ugs_drv4 ugs_tank ugs_seq4
+# the cells that have abutment rows of their own; ugs_seq4 abuts only inside ugs_out4
+SEGMENTED = ugs_drv4 ugs_tank
 
 GDS = $(CELLS:%=build/gds/%.gds)
 LEF = $(CELLS:%=build/lef/%.lef)
 CDL = $(CELLS:%=build/cells/%.cdl)
-SEGMENTS = $(CELLS:%=build/seg/seg_%.gds)
-SEGMENT_CDL = $(CELLS:%=build/cells/seg_%.cdl)
+SEGMENTS = $(SEGMENTED:%=build/seg/seg_%.gds)
+SEGMENT_CDL = $(SEGMENTED:%=build/cells/seg_%.cdl)
 TABLES = build/tech/rules.toml build/tech/padring.toml
 STEP = build/benches/step_period.inc
-LAYOUT_SOURCES = layout/devices.py layout/padslot.py tech/rules.toml tech/padring.toml tech/mim.py
+LAYOUT_SOURCES = layout/devices.py layout/padslot.py layout/shifter.py cells/shifter.py tech/rules.toml tech/padring.toml \
+	tech/mim.py
 
 .PHONY: all gds lef schematic tables segments extract antenna signoff test pytest views tech studies clean
 
@@ -36,10 +39,13 @@ build/cells/seg_%.cdl: cells/%.cdl cells/seg.py
 build/gds/%.gds: layout/%.py cells/%.py cells/%.toml cells/netlist.py $(LAYOUT_SOURCES)
 	$(PYTHON) -m layout.$* --out $@
 
+# ugs_seq4 draws its gate rows with the row functions of ugs_drv4
+build/gds/ugs_seq4.gds: layout/ugs_drv4.py
+
 build/lef/%.lef: build/gds/%.gds layout/lef.py cells/%.cdl
 	$(PYTHON) -m layout.lef $* --gds $< --out $@
 
-build/cells/%.cdl: cells/%.py cells/%.toml cells/netlist.py tech/mim.py
+build/cells/%.cdl: cells/%.py cells/%.toml cells/netlist.py cells/shifter.py tech/mim.py
 	@mkdir -p $(@D)
 	$(PYTHON) -m cells.$* --out $@
 

@@ -21,7 +21,8 @@ def include(step, corners):
         HEADER,
         "",
         f"* The sequencer's step period at each corner, told by VDDIO ({typical:g} V at tt, {slow:g} V at ss).",
-        f"* The ss period is {step['slow_ratio']:g} times the typical one until ugs_seq4 is measured.",
+        f"* The ss period is {step['slow_ratio']:g} times the typical one. The step delay of ugs_seq4 at ss is measured",
+        "* by its order bench, which holds it to no less than the shortest step below.",
         f".param step_period={{vddio > {middle:g} ? {seconds(step_period(step, 'tt'))} : "
         f"{seconds(step_period(step, 'ss'))}}}",
         "",

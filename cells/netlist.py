@@ -40,9 +40,10 @@ class Gate:
     columns: the input net of each poly column, left to right.
     n_nodes, p_nodes: the diffusion node left of, between and right of the columns
     (one more than the columns); None marks an uncontacted node inside a series stack.
+    length: the gate's own channel length, or None for the cell's logic length.
     """
 
-    def __init__(self, name, kind, columns, n_nodes, p_nodes, output, n_width, p_width):
+    def __init__(self, name, kind, columns, n_nodes, p_nodes, output, n_width, p_width, length=None):
         self.name = name
         self.kind = kind
         self.columns = columns
@@ -51,11 +52,13 @@ class Gate:
         self.output = output
         self.n_width = n_width
         self.p_width = p_width
+        self.length = length
 
     def inputs(self):
         return list(dict.fromkeys(self.columns))
 
     def transistors(self, length):
+        length = self.length or length
         found = []
         for row, nodes, width in (("nmos", self.n_nodes, self.n_width), ("pmos", self.p_nodes, self.p_width)):
             for index, gate in enumerate(self.columns):
@@ -74,11 +77,11 @@ def merged(transistors):
     return [(row, pair[0], gate, pair[1], width, length) for (row, gate, pair, length), width in totals.items()]
 
 
-def inverter(name, a, y, n_width, p_width, fingers=1):
+def inverter(name, a, y, n_width, p_width, fingers=1, length=None):
     columns = [a] * fingers
     n_nodes = ["iovss" if k % 2 == 0 else y for k in range(fingers + 1)]
     p_nodes = ["iovdd" if k % 2 == 0 else y for k in range(fingers + 1)]
-    return Gate(name, "inv", columns, n_nodes, p_nodes, y, n_width, p_width)
+    return Gate(name, "inv", columns, n_nodes, p_nodes, y, n_width, p_width, length)
 
 
 def nand(name, inputs, y, n_width, p_width):

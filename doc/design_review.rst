@@ -87,12 +87,12 @@ Second reading
      - Short c2p pulses turn each sweep back at level 3 and drain T3, so later pulses fall below the 2.0 V input level while Verilog and Liberty show every pulse.
      - medium
      - The least c2p high and low times that complete a sweep are measured at both corners and given as min_pulse_width in Liberty, a width check in Verilog and in the datasheet.
-     - Pending: ``ugs_seq4``, ``ugs_out4`` and their views. The rule is in the pending list's entry for ``ugs_seq4``.
+     - Pending: the pulse bench on ``ugs_out4``, which needs the pad, the tanks and the sequencer together, and the views that carry the width. The min_pulse_width row stands in ``signoff/pending``.
    * - S3
      - A c2p edge that meets a step can turn the code 1100 into 1010 and close switches 1 and 3 together when each driver waits only for its neighbour.
      - high
-     - The drivers of ``ugs_drv4`` grant one select at a time through a latch of five arbiter gates, and a granted driver closes its switch only once the four other gates are seen off. Each select of ``ugs_seq4`` will also need every higher stage clear.
-     - Rows drv4_interlock_overlap and drv4_interlock_order on ``benches/interlock.sp`` (s3 raised while s1 is still high). Pending: the sweep of c2p edges across every step instant in the dead-time bench of ``ugs_out4``.
+     - The drivers of ``ugs_drv4`` grant one select at a time through a latch of five arbiter gates, and a granted driver closes its switch only once the four other gates are seen off. Each select of ``ugs_seq4`` needs every higher stage clear, and each stage of the sequencer moves its two outputs in the order that turns the old select off before the new one rises.
+     - Rows drv4_interlock_overlap and drv4_interlock_order on ``benches/interlock.sp`` (s3 raised while s1 is still high). For the sequencer's half, row seq4_reversal_overlap on ``benches/reversal.sp`` turns a sweep back at 19 offsets in each direction and finds no two selects high at tt and ss, and row seq4_overlap on ``benches/order.sp`` does the same over a whole sweep. ``test_reversal_turns_back_from_where_it_is`` in ``tests/test_seq4_schematic.py`` holds the stage logic. Pending: the sweep of c2p edges across every step instant in the dead-time bench of ``ugs_out4``.
    * - S4
      - Dead time read between 50 % gate crossings passes while both switches conduct, because a switch still conducts below its 50 % point.
      - medium
@@ -115,7 +115,7 @@ Driver budget, tank plates and sequencer rules
      - A pulse that only just completes a sweep drains the top tank in a train, and after power-up the first rise at that width reaches 0.38 V.
      - high
      - min_pulse_width is the least c2p high and low time for which a train from tanks at 0 V keeps every peak above 80 % and every valley below 20 % of VDDIO, with the last step settled within 5 %, at both corners.
-     - Pending: the pulse bench on ``ugs_out4``, which needs ``ugs_seq4`` and ``ugs_tank``. The rule is in the pending list's entry for ``ugs_seq4``.
+     - Pending: the pulse bench on ``ugs_out4``, which needs ``ugs_seq4``, ``ugs_drv4`` and ``ugs_tank`` together. The min_pulse_width row stands in ``signoff/pending``.
    * - D2
      - The gate swing of an opening switch kicks the floating pad by a few percent of a step, which uses up the settling budget if the pad is read before the next switch closes, and trips a literal reversal test at power-up.
      - medium
@@ -124,8 +124,8 @@ Driver budget, tank plates and sequencer rules
    * - D3
      - With S_0 = !s_1 a code such as 0100 gives two selects, and S_0 with S_4 joins iovdd to iovss.
      - medium
-     - S_0 = !s_1 ... !s_N in ``ugs_seq4``, so every code gives one select. In ``ugs_drv4`` the arbiter latch grants one of two selects that rise at the same instant.
-     - Rows drv4_interlock_together and drv4_interlock_grant on ``benches/interlock.sp``, where s0 rises with s2 and then with s4. Pending: the sequencer's test of all 16 codes, which needs ``ugs_seq4``.
+     - S_0 = !s_1 ... !s_N and S_i = s_i !s_(i+1) ... !s_N in ``ugs_seq4``, so every code gives one select. In ``ugs_drv4`` the arbiter latch grants one of two selects that rise at the same instant.
+     - Rows drv4_interlock_together and drv4_interlock_grant on ``benches/interlock.sp``, where s0 rises with s2 and then with s4. For the sequencer, rows seq4_codes_one_hot, seq4_codes_end and seq4_codes_overlap on ``benches/codes.sp`` force each of the 16 stage codes with c2p high and low on the extracted ``ugs_seq4`` at tt and ss, and ``test_every_code_gives_exactly_one_select`` in ``tests/test_seq4_schematic.py`` evaluates the decode of the gate list for every code.
 
 Driver repair and baseline
 --------------------------
@@ -148,7 +148,7 @@ Driver repair and baseline
      - At ss the sweep up must finish within half of a 40 ns period, so steps up to 3.4 ns at tt keep toggle_rate, and the plan took 2.5 ns.
      - medium
      - The step period is chosen by the switch-width search from its per-period results, at most the period that keeps toggle_rate at ss with a 10 % margin, and ugs_seq4's step delay follows it. The period is written once, in the ``[step]`` table of ``cells/ugs_drv4.toml``, which the search writes with the sizes.
-     - The switch-width search (``python3 -m studies.switch_widths``, "Switch widths", Step period) works out the longest period, 3.04 ns, sizes at 2.5, 2.75 and 3 ns on the extracted layout and chose 3 ns, the period with the least energy at 5 pF among sizes that meet every binding row. ``make test`` does not repeat the search, but measures the chosen sizes again at 3 ns on their extracted layout (``test_chosen_sizes_measure_as_committed``) and holds its period arithmetic and choice (``test_longest_period_by_hand``, ``test_search_periods_just_past_each_step`` and the choice cases in ``tests/test_switch_widths.py``). ``benches/step_period.inc``, written from the ``[step]`` table, gives every ``ugs_drv4`` deck, the tank bench and the studies their period (``tests/test_step_period.py``, and the sign-off's rebuilt check of the include). Pending: the toggle row on ``ugs_out4`` and the step delay of ``ugs_seq4``.
+     - The switch-width search (``python3 -m studies.switch_widths``, "Switch widths", Step period) works out the longest period, 3.04 ns, sizes at 2.5, 2.75 and 3 ns on the extracted layout and chose 3 ns, the period with the least energy at 5 pF among sizes that meet every binding row. ``make test`` does not repeat the search, but measures the chosen sizes again at 3 ns on their extracted layout (``test_chosen_sizes_measure_as_committed``) and holds its period arithmetic and choice (``test_longest_period_by_hand``, ``test_search_periods_just_past_each_step`` and the choice cases in ``tests/test_switch_widths.py``). ``benches/step_period.inc``, written from the ``[step]`` table, gives every ``ugs_drv4`` deck, the tank bench and the studies their period (``tests/test_step_period.py``, and the sign-off's rebuilt check of the include). The step delay of ``ugs_seq4`` follows the period through rows seq4_step_short and seq4_step_long on ``benches/order.sp``. Pending: the toggle row on ``ugs_out4``.
    * - E3
      - With 15 pF tanks the steps into iovss and iovdd start 4/13 of VDDIO from their level, 1.23 steps, and a tank step settles through the tank and the load in series, so a miss measured with ideal levels is not the miss on ``ugs_out4``.
      - high
@@ -158,7 +158,7 @@ Driver repair and baseline
      - The sequencer's row allowed 2.0 to 3.0 ns of step delay, and the drivers were benched at 2.5 ns only, where a sequencer at 2.3 ns passes its own row and gives about twice the miss.
      - high
      - The sequencer's step delay row is the chosen period within 10 % at tt, and the staircase of ``ugs_drv4`` steps at the shortest step it allows, 0.9 of the period at each corner.
-     - Row drv4_settle on ``benches/staircase_drv4.sp``, and ``test_staircase_steps_at_the_step_period``, which times every select edge at the shortest step at both corners. Pending: the step delay row and the order bench of ``ugs_seq4``.
+     - Row drv4_settle on ``benches/staircase_drv4.sp``, and ``test_staircase_steps_at_the_step_period``, which times every select edge at the shortest step at both corners. Rows seq4_step_short (at least 0.9 of the period at tt and ss) and seq4_step_long (at most 1.1 at tt) on ``benches/order.sp`` hold every step delay of the extracted ``ugs_seq4`` to that band.
    * - E5
      - The kit's sg13g2_IOPadOut4mA passes little more than its saturated 4 mA, while ugs_drv4 peaks at 6.7 mA at 5 pF and an equal-drive ugs_ref near 11 mA, so against ugs_ref alone ugs_out4 looks quieter than it is.
      - medium

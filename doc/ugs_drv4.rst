@@ -59,8 +59,9 @@ Benches
 
 The cell's own benches in ``benches/`` drive it as ``ugs_out4`` will. The selects step at the
 sequencer's step period, which ``cells/ugs_drv4.toml`` holds once in its ``[step]`` table: 3 ns at
-tt, chosen by the switch-width search (see "Switch widths", Step period), and 1.5 times that at ss
-until ``ugs_seq4`` is measured. ``python3 -m benches.step_period`` writes
+tt, chosen by the switch-width search (see "Switch widths", Step period), and 1.5 times that at ss.
+The step delay of ``ugs_seq4`` at ss is longer (see "ugs_seq4", Results), so the drivers are benched
+at ss with less time than the sequencer gives them. ``python3 -m benches.step_period`` writes
 it into ``benches/step_period.inc``, which every deck of the cell, the tank bench and the studies
 include. The dead time and energy benches step at the period.
 

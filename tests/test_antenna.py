@@ -74,7 +74,7 @@ def test_a_long_poly_over_field_is_found(tmp_path):
     assert found["Ant.a"] >= 1
 
 
-@pytest.mark.parametrize("cell", ["ugs_drv4", "ugs_tank"])
+@pytest.mark.parametrize("cell", ["ugs_drv4", "ugs_tank", "ugs_seq4"])
 def test_delivered_cells_have_no_antenna_markers(cell, tmp_path):
     gds = ROOT / "build" / "gds" / f"{cell}.gds"
     found = antenna.check(gds, cell, tmp_path / "run")

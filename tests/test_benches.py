@@ -17,10 +17,18 @@ OWN_DECKS = {
     "tank": "benches/tank.sp",
     "seg_drv4": "benches/seg_drv4.sp",
     "seg_tank": "benches/seg_tank.sp",
+    "order": "benches/order.sp",
+    "reversal": "benches/reversal.sp",
+    "powerup_seq": "benches/powerup_seq.sp",
+    "codes": "benches/codes.sp",
 }
 # the abutment rows hold the kit's pads, whose netlist stalls ngspice in transient, so their benches are DC only
 DC_DECKS = {"seg_drv4", "seg_tank"}
 MAX_STEP = 200e-12
+# The sequencer has no pad and so no pad diode to stall on. Its decks time select edges to a few ps, which
+# takes a finer step.
+SEQUENCER_DECKS = {"order", "reversal", "powerup_seq", "codes"}
+SEQUENCER_MAX_STEP = 50e-12
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 
@@ -104,15 +112,26 @@ def test_dc_deck_has_no_transient(bench):
     assert not any(line.startswith(".tran") for line in lines), f"{bench}: a .tran in a DC deck"
 
 
-@pytest.mark.parametrize("bench", sorted(set(decks()) - DC_DECKS))
-def test_deck_uses_the_study_max_step(bench):
+def max_steps(bench):
     lines = deck_lines(ROOT / decks()[bench])
     transients = [line.split() for line in lines if line.lower().startswith(".tran")]
     assert transients, f"{bench}: no .tran"
     known = parameters(lines)
     for words in transients:
         assert len(words) >= 5, f"{bench}: '{' '.join(words)}' has no maximum step"
-        assert resolve(words[4], known) == pytest.approx(MAX_STEP), f"{bench}: maximum step is not {MAX_STEP:g} s"
+        yield resolve(words[4], known)
+
+
+@pytest.mark.parametrize("bench", sorted(set(decks()) - DC_DECKS - SEQUENCER_DECKS))
+def test_deck_uses_the_study_max_step(bench):
+    for step in max_steps(bench):
+        assert step == pytest.approx(MAX_STEP), f"{bench}: maximum step is not {MAX_STEP:g} s"
+
+
+@pytest.mark.parametrize("bench", sorted(SEQUENCER_DECKS))
+def test_sequencer_deck_resolves_select_edges(bench):
+    for step in max_steps(bench):
+        assert 0 < step <= SEQUENCER_MAX_STEP, f"{bench}: maximum step {step:g} s is longer than {SEQUENCER_MAX_STEP:g} s"
 
 
 @pytest.mark.parametrize("word, value", [("500p", 500e-12), ("0.5n", 0.5e-9), ("1e-9", 1e-9), ("2meg", 2e6), ("5ps", 5e-12)])

@@ -8,6 +8,8 @@ The first cell is `ugs_drv4`, the switch bank of the N = 4 output. Switches 0 to
 
 `ugs_tank` holds levels 1 to 3 of the N = 4 output: for each level a column of three cap_cmim devices with every bottom plate on iovss and the top plates joined on TopMetal1. Each level reaches Metal2 through exactly one via stack in a band gap, which is its only contact with the rest of the output. The cell is 300 um wide, and its notes are in `doc/ugs_tank.rst`.
 
+`ugs_seq4` turns the core's c2p into the one-hot selects s0 to s4 of ugs_drv4. A level shifter (`ugs_shift`, an lv inverter at vdd driving hv pull-downs against a cross-coupled hv PMOS pair, which ugs_ref will use too) brings c2p to iovdd, and a self-timed thermometer sequencer of hv gates steps up while c2p is high and down while it is low, one step delay apart. Each select needs its own stage set and every higher stage clear, so every stage code gives exactly one select, and each stage moves its two outputs in an order that turns the old select off before the new one comes on. The step delay follows the period of the `[step]` table of `cells/ugs_drv4.toml`. The cell's notes are in `doc/ugs_seq4.rst`.
+
 The abutment rows `seg_ugs_drv4` and `seg_ugs_tank` place each cell between the kit's output pads and fillers, plain and mirrored, and are signed off as cells of their own (`doc/seg_rows.rst`).
 
 The design review findings and their tests are in `doc/design_review.rst`, and what is not built yet is listed in `signoff/pending`.
