@@ -98,6 +98,16 @@ def nor(name, inputs, y, n_width, p_width):
     return Gate(name, f"nor{count}", list(inputs), n_nodes, p_nodes, y, n_width, p_width)
 
 
+def gate_lines(gates, length):
+    """The CDL device lines of static gates, numbered within each gate."""
+    lines = []
+    for gate in gates:
+        for count, (row, drain, input_net, source, width, gate_length) in enumerate(gate.transistors(length)):
+            lines.append(f"M{gate.name}_{count} {drain} {input_net} {source} {BODY[row]} {MODELS[row]} "
+                         f"m=1 w={spice_number(width)} l={spice_number(gate_length)} ng=1")
+    return lines
+
+
 def spice_number(value):
     return f"{value:.6g}u"
 

@@ -2,8 +2,8 @@ import argparse
 import math
 from pathlib import Path
 
-from cells.netlist import (BODY, MODELS, NetlistError, check_keys, fail, inverter, load_sizes, nand, number,
-                           spice_number)
+from cells.netlist import (BODY, MODELS, NetlistError, check_keys, fail, gate_lines, inverter, load_sizes, nand,
+                           number, spice_number)
 from tech.kitfiles import KitError, write_atomic
 
 HERE = Path(__file__).resolve().parent
@@ -151,10 +151,7 @@ class Drv4:
             lines.append(f"DP{k} pad iovdd dpantenna m=1 w={spice_number(DIODE['w'])} l={spice_number(DIODE['l'])}")
 
         # drivers
-        for gate in self.gates:
-            for count, (row, drain, input_net, source, width, length) in enumerate(gate.transistors(self.length)):
-                lines.append(f"M{gate.name}_{count} {drain} {input_net} {source} {BODY[row]} {MODELS[row]} "
-                             f"m=1 w={spice_number(width)} l={spice_number(length)} ng=1")
+        lines += gate_lines(self.gates, self.length)
         lines.append(".ENDS")
         return "\n".join(lines) + "\n"
 

@@ -2,8 +2,7 @@ import argparse
 from pathlib import Path
 
 from cells import shifter
-from cells.netlist import (BODY, MODELS, NetlistError, check_keys, fail, inverter, load_sizes, nand, nor, number,
-                           spice_number)
+from cells.netlist import NetlistError, check_keys, fail, gate_lines, inverter, load_sizes, nand, nor, number
 from tech.kitfiles import KitError, write_atomic
 
 HERE = Path(__file__).resolve().parent
@@ -128,10 +127,7 @@ class Seq4:
             "*.PININFO c2p:I " + " ".join(f"{net}:O" for net in SELECTS) + " iovdd:B iovss:B vdd:B vss:B",
             f"Xshift c2p shifted shifted_b iovdd iovss vdd vss {shifter.NAME}",
         ]
-        for gate in self.gates:
-            for count, (row, drain, input_net, source, width, length) in enumerate(gate.transistors(self.length)):
-                lines.append(f"M{gate.name}_{count} {drain} {input_net} {source} {BODY[row]} {MODELS[row]} "
-                             f"m=1 w={spice_number(width)} l={spice_number(length)} ng=1")
+        lines += gate_lines(self.gates, self.length)
         lines.append(".ENDS")
         return "\n".join(lines) + "\n"
 

@@ -238,23 +238,30 @@ def place_rows(canvas, tech, gates, rows, length, x_start, x_stop, gap, trunk_si
         router.add_trunk(net, x, side)
     placed = []
     for items, side in ((first, "below"), (second, "above")):
-        cursor = x_start
-        row = []
-        for gate, width, pins in items:
-            while True:
-                trial = {net: list(found) for net, found in router.pins.items()}
-                for net, box in pins.items():
-                    router.add_pin(net, cursor + box.xc, side)
-                if not router.has_cycle():
-                    break
-                router.pins = trial
-                cursor = round(cursor + 0.05, 3)
-            row.append((gate, cursor))
-            cursor = round(cursor + width + gap, 3)
+        row, cursor = pack_row(router, items, side, x_start, gap)
         if cursor > x_stop:
             raise LayoutError(f"a driver row needs {cursor - x_start:.2f} um, more than the {x_stop - x_start:.2f} um free")
         placed.append((row, cursor))
     return placed, router
+
+
+def pack_row(router, items, side, x_start, gap):
+    """Gates placed from x_start on, each moved along until its stubs block none in the channel; the row and the
+    x after its last gap."""
+    cursor = x_start
+    row = []
+    for gate, width, pins in items:
+        while True:
+            trial = {net: list(found) for net, found in router.pins.items()}
+            for net, box in pins.items():
+                router.add_pin(net, cursor + box.xc, side)
+            if not router.has_cycle():
+                break
+            router.pins = trial
+            cursor = round(cursor + 0.05, 3)
+        row.append((gate, cursor))
+        cursor = round(cursor + width + gap, 3)
+    return row, cursor
 
 
 def draw_row(canvas, placed, rows, length, x_start, x_end):

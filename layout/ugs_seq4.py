@@ -8,7 +8,7 @@ from cells.netlist import NetlistError
 from layout import shifter
 from layout.devices import Box, Canvas, LayoutError, cut_array, gate_cell, min_via_box, pad_box, via_stack, write_gds
 from layout.padslot import draw_slot, load_templates
-from layout.ugs_drv4 import Router, band_ranges, draw_row, halves, measure, row_geometry, shifted
+from layout.ugs_drv4 import Router, band_ranges, draw_row, halves, measure, pack_row, row_geometry, shifted
 from tech.kitfiles import KitError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -113,19 +113,7 @@ def place_pair(pair, found, column_x, x_start, x_stop, canvas):
             router.add_trunk(net, column_x[net], side_in(found, net, pair.index))
     first, second = halves(pair.items, GAP)
     for items, side in ((first, "below"), (second, "above")):
-        cursor = x_start
-        row = []
-        for gate, width, pins in items:
-            while True:
-                trial = {net: list(placed) for net, placed in router.pins.items()}
-                for net, box in pins.items():
-                    router.add_pin(net, cursor + box.xc, side)
-                if not router.has_cycle():
-                    break
-                router.pins = trial
-                cursor = round(cursor + 0.05, 3)
-            row.append((gate, cursor))
-            cursor = round(cursor + width + GAP, 3)
+        row, cursor = pack_row(router, items, side, x_start, GAP)
         end = cursor - GAP
         if end > x_stop:
             raise LayoutError(f"a gate row needs {end - x_start:.2f} um, more than the {x_stop - x_start:.2f} um free")
