@@ -8,7 +8,7 @@ Circuit
 
 c2p enters a level shifter, the subcircuit ``ugs_shift``. An inverter of ``sg13_lv_nmos`` and ``sg13_lv_pmos`` between vdd and vss takes c2p, and two ``sg13_hv_nmos`` pull-downs, one driven by c2p and one by that inverter, work against a cross-coupled pair of ``sg13_hv_pmos`` to iovdd. The shifter has no other part, so ``ugs_ref`` calls the same subcircuit and its layout generator. The lv NMOS body is on iovss, because the substrate of every Ugstair cell is tapped to iovss alone.
 
-The rest is static hv logic between iovdd and iovss. The shifted input ``up`` and its complement ``down`` drive a thermometer code of four stages, stage1 ≥ stage2 ≥ stage3 ≥ stage4. Stage i wants to be set while c2p is high and stage i-1 has been set for one step delay, or while stage i+1 has been set for one step delay. Stage 1 needs only c2p high, and stage 4 only the first term. The code can therefore grow only from the bottom and shrink only from the top, and a c2p edge in mid-sweep turns the sweep back from where it is. The logic holds no state of its own: the step delays are the memory, so every code runs to 1111 while c2p is high and to 0000 while it is low, within four step delays, and the cell needs no reset pin.
+The rest is static hv logic between iovdd and iovss. The shifted input ``up`` and its complement ``down`` drive a thermometer code of four stages, stage1 ≥ stage2 ≥ stage3 ≥ stage4. Stage i wants to be set while c2p is high and stage i-1 has been set for one step delay, or while stage i+1 has been set for one step delay. Stage 1 needs only c2p high, and stage 4 only the first term. The code can therefore grow only from the bottom and shrink only from the top, and a c2p edge in mid-sweep turns the sweep back from where it is. The logic holds no lasting state of its own. The step delays are its memory, so every code runs to 1111 while c2p is high and to 0000 while it is low, within four step delays, and the cell needs no reset pin.
 
 Each stage drives a pair of NAND gates with the outputs ``stage`` and ``stage_b``. When the stage sets, ``stage`` rises before ``stage_b`` falls, and when it clears, ``stage_b`` rises before ``stage`` falls. The selects are
 
@@ -16,7 +16,7 @@ Each stage drives a pair of NAND gates with the outputs ``stage`` and ``stage_b`
 
 each a NOR of ``stage_b`` of its own stage and ``stage`` of every higher stage, followed by two inverters. Every select needs every higher stage clear, so each of the 16 codes gives exactly one select, including a code broken for a moment by a c2p edge (1010 for 1100) or one left by power-up. A select is turned off by the first output of a stage pair to move and turned on only by the second, so the old select falls before the new one rises.
 
-Each stage feeds a delay chain of three inverters with a long channel, whose output is restored by two fast inverters to the delayed stage and its complement (``delayed`` and ``delayed_b``), which set the stage above and clear the stage below. The chain, not the wiring between the gates, then sets most of the step delay. Each chain has a channel length of its own, from 1.5 to 1.72 um, chosen on the extracted cell so that every step delay lies within 10 % of the step period of the ``[step]`` table of ``cells/ugs_drv4.toml``, 3 ns at tt, because the wiring of each stage and of the gates that it sets differs. The pick gates that form the selects have pull-ups that grow with their stack, so that every select rises as fast. The sizes are in ``cells/ugs_seq4.toml``, from which ``cells/ugs_seq4.py`` writes the schematic ``cells/ugs_seq4.cdl``. The writer refuses unknown keys, an even count of delay stages, a list of chain lengths that does not hold one positive length a stage, and fingers narrower than 0.5 um.
+Each stage feeds a delay chain of three inverters with a long channel, whose output is restored by two fast inverters to the delayed stage and its complement (``delayed`` and ``delayed_b``), which set the stage above and clear the stage below. The chain, not the wiring between the gates, then sets most of the step delay. Each chain has a channel length of its own, from 1.5 to 1.72 um, set by runs of the order bench on the extracted cell (the runs are not kept as a study) so that every step delay lies within 10 % of the step period of the ``[step]`` table of ``cells/ugs_drv4.toml``, 3 ns at tt, because the wiring of each stage and of the gates that it sets differs. The pick gates that form the selects have pull-ups that grow with their stack, so that every select rises as fast. The sizes are in ``cells/ugs_seq4.toml``, from which ``cells/ugs_seq4.py`` writes the schematic ``cells/ugs_seq4.cdl``. The writer refuses unknown keys, an even count of delay stages, a list of chain lengths that does not hold one positive length a stage, and fingers narrower than 0.5 um.
 
 Ports
 -----
