@@ -6,7 +6,8 @@ from pathlib import Path
 from cells import ugs_seq4 as schematic
 from cells.netlist import NetlistError
 from layout import shifter
-from layout.devices import Box, Canvas, LayoutError, cut_array, gate_cell, min_via_box, pad_box, via_stack, write_gds
+from layout.shifter import via1
+from layout.devices import Box, Canvas, LayoutError, gate_cell, min_via_box, pad_box, via_stack, write_gds
 from layout.padslot import draw_slot, load_templates
 from layout.ugs_drv4 import Router, band_ranges, draw_row, halves, measure, pack_row, row_geometry, shifted
 from tech.kitfiles import KitError
@@ -156,11 +157,6 @@ def draw_pair(canvas, pair, rows, length, x_start, x_end):
         pair.router.boxes.setdefault(net, []).append(box)
     pair.router.bottom = pair.base + pair.bottom
     pair.rails = rails
-
-
-def via1(canvas, x, y):
-    cut_array(canvas, "Via1", min_via_box(canvas, x, y).grown(-canvas.rule("V1_c1")), canvas.rule("V1_a"),
-              canvas.rule("V1_b"))
 
 
 def strap(canvas, slot, net, x, rails):

@@ -1,4 +1,3 @@
-// settled selects of ugs_seq4: the sweep ends at s0 while c2p is low and at s4 while it is high
 module ugs_seq4 (c2p, s0, s1, s2, s3, s4);
   input c2p;
   output s0, s1, s2, s3, s4;
