@@ -92,8 +92,10 @@ studies:
 	$(PYTHON) -m benches.ideal.run
 	$(PYTHON) -m studies.tank_size
 	$(PYTHON) -m studies.diode_stall
+	$(PYTHON) -m studies.kit_drive
 	$(PYTHON) -m studies.switch_widths --workers 7
 	$(MAKE) views
+	$(PYTHON) -m studies.stepped_driver
 	$(PYTHON) -m studies.drv4_energy
 	$(MAKE) gds schematic
 	$(PYTHON) -m studies.step_size --jobs 6

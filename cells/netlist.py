@@ -40,6 +40,7 @@ class Gate:
     columns: the input net of each poly column, left to right.
     n_nodes, p_nodes: the diffusion node left of, between and right of the columns
     (one more than the columns); None marks an uncontacted node inside a series stack.
+    A gate of one row only (a split last stage or a level switch) has None for the other row's nodes.
     length: the gate's own channel length, or None for the cell's logic length.
     """
 
@@ -61,6 +62,8 @@ class Gate:
         length = self.length or length
         found = []
         for row, nodes, width in (("nmos", self.n_nodes, self.n_width), ("pmos", self.p_nodes, self.p_width)):
+            if nodes is None:
+                continue
             for index, gate in enumerate(self.columns):
                 left = nodes[index] or f"{self.name}_{row[0]}{index}"
                 right = nodes[index + 1] or f"{self.name}_{row[0]}{index + 1}"
@@ -96,6 +99,15 @@ def nor(name, inputs, y, n_width, p_width):
     n_nodes = ["iovss" if k % 2 == 0 else y for k in range(count + 1)]
     p_nodes = ["iovdd"] + [None] * (count - 1) + [y]
     return Gate(name, f"nor{count}", list(inputs), n_nodes, p_nodes, y, n_width, p_width)
+
+
+def half(name, row, a, y, source, width, fingers=1, length=None):
+    """Fingers of one device type from source to y, the other row left empty."""
+    columns = [a] * fingers
+    nodes = [source if k % 2 == 0 else y for k in range(fingers + 1)]
+    if row == "nmos":
+        return Gate(name, "n", columns, nodes, None, y, width, 0.0, length)
+    return Gate(name, "p", columns, None, nodes, y, 0.0, width, length)
 
 
 def gate_lines(gates, length):

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the release 1 plan, held before design work, gave the findings R1 to R7 and P1 to P3, a second reading of the plan and the specification added the cases S1 to S4, and the review of the driver budget, the tank plates and the sequencer rules gave D1 to D3, and the review of the driver repair and the baseline gave E1 to E5. This table keeps each finding with the fix taken and the test or run that covers it. Where the part that carries the fix is not built yet, the entry says pending and names that part. Every run named here is part of ``signoff run signoff/ugstair.toml`` or ``make test``.
+The design review of the release 1 plan, held before design work, gave the findings R1 to R7 and P1 to P3, a second reading of the plan and the specification added the cases S1 to S4, and the review of the driver budget, the tank plates and the sequencer rules gave D1 to D3, the review of the driver repair and the baseline gave E1 to E5, and the review of the drivers' third design and ugs_out4 gave F1 to F5. This table keeps each finding with the fix taken and the test or run that covers it. Where the part that carries the fix is not built yet, the entry says pending and names that part. Every run named here is part of ``signoff run signoff/ugstair.toml`` or ``make test``.
 
 First review
 ------------
@@ -163,4 +163,42 @@ Driver repair and baseline
      - The kit's sg13g2_IOPadOut4mA passes little more than its saturated 4 mA, while ugs_drv4 peaks at 6.7 mA at 5 pF and an equal-drive ugs_ref near 11 mA, so against ugs_ref alone ugs_out4 looks quieter than it is.
      - medium
      - The kit cell's peak bound, its DC drive with the pad at the opposite rail from a DC run of its netlist, stands beside peak_out4 and peak_ref, and lower noise is claimed only against outputs of equal drive unless the figures show it against the kit cell too.
-     - Pending: the baseline's bench and the datasheet, which need ``ugs_ref`` and ``ugs_out4``.
+     - The study "Drive of the kit's output cell" (``python3 -m studies.kit_drive``) gives the bound, 4.0 mA at tt and 2.4 mA at ss, and ``tests/test_kit_drive.py`` rebuilds it and compares it with the cell's clamp transistors run alone. "ugs_drv4", Results, gives it beside drv4_peak_driver and drv4_peak_load. Pending: the baseline's bench and the datasheet, which need ``ugs_ref`` and ``ugs_out4``.
+
+Review of the drivers' third design and ugs_out4
+------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - The first c2p pulse from tanks at 0 V at ss is a full-rail step through switch 4, reached after the level shifter, three step delays and a dead time, so a step period chosen against toggle_rate alone lets min_pulse_width fail at ss.
+     - high
+     - min_pulse_width reads settling within 5 % of VDDIO of the rail, as the toggle row does, and the switch-width search keeps the first pulse at ss within it: 1 ns of level shift, three step delays at the long end of the sequencer's tolerance, the dead time before switch 4 and the full-rail settle of switch 4.
+     - ``benches/rail_drv4.sp`` measures the dead time from switch 0 to switch 4 and the full-rail settle of switch 4 with 5 pF at both corners (rows drv4_rail_dead and drv4_rail_settle), and ``test_rail_hand_calculation`` in ``tests/test_bench_measures.py`` compares the settle of an ideal switch with ln(20) time constants. ``first_pulse`` in the switch-width search adds the budget and ``violation`` bounds it by the row (``test_first_pulse_by_hand`` and ``test_violation_just_past_each_bound`` in ``tests/test_switch_widths.py``). The committed sizes at 3 ns take 20.9 ns at ss against 20 ns, which the listed miss ``test_chosen_sizes_meet_every_constraint_of_the_search`` records, and the search has not been run again. Pending: the pulse bench on ``ugs_out4`` (row min_pulse_width in ``signoff/pending``).
+   * - F2
+     - The tanks are equal, so a swap of S_1 and S_2 trades the roles of t1 and t2 in steady state, the staircase stays monotonic and seq_swap would not fail staircase_min_step.
+     - high
+     - The seq_swap patch swaps S_3 and S_4, so that the pad rests on t3, t3 charges to VDDIO and one step of every sweep falls to zero.
+     - Pending: the seq_swap fault entry against staircase_min_step, which needs ``ugs_out4``.
+   * - F3
+     - The switch-gate share of the driver budget came from ideal gate sources, and the project's drivers add 16 %, so the shares did not add up to 16 pJ.
+     - medium
+     - The gates of switches 2 and 3 step through t2, and the shares are 6.5 pJ for the switch gates with their last stages, 3.5 pJ for the other stages and the t2 switches, 5 pJ for the interlock with its wiring and 1 pJ of crowbar.
+     - Row drv4_driver_energy on ``benches/energy_drv4.sp``, 41.2 pJ at tt in ``signoff/pending``, and the split by part and by net of "Driver energy of ugs_drv4". Pending: the drivers that step through t2 and the split by these shares, which the redesign of the drivers brings.
+   * - F4
+     - ugs_tank and ugs_out4 once each, with two copies of each in their abutment rows, hold 188,784 um² of MIM in the sign-off's one layout, over MIM.gR's 174,800 um².
+     - medium
+     - seg_ugs_tank leaves the sign-off once seg_ugs_out4 passes, because the tank is used only inside ugs_out4, where it forms an outer edge.
+     - drc of the library layout in ``signoff run signoff/ugstair.toml``, which holds ugs_tank and seg_ugs_tank today. Pending: ``ugs_out4`` and seg_ugs_out4.
+   * - F5
+     - With 15 pF tanks the supply gives 4/13 of the load's charge, so stepwise charging saves at most 37.7 pJ a cycle at 5 pF, not 40.9 pJ.
+     - low
+     - The plan states the ceiling for 15 pF tanks and 36.8 pJ for ugs_out4, 0.62 of the kit cell, without a claim of half.
+     - The charge-sharing model (``model/stepwise.py``) gives the supply share for the tank ratio, and ``test_hand_point_four_levels_ratio_three`` in ``tests/test_model.py`` holds the share of 4/13 at c = 3 against a hand calculation. Pending: the energy bench's rows on ``ugs_out4``.

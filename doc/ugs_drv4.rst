@@ -65,6 +65,15 @@ at ss with less time than the sequencer gives them. ``python3 -m benches.step_pe
 it into ``benches/step_period.inc``, which every deck of the cell, the tank bench and the studies
 include. The dead time and energy benches step at the period.
 
+The interlock and dead-time rows run on 20 samples of device mismatch at each corner, with the
+sign-off's fixed seeds, and every sample must hold. The dead time by conduction shrinks as the drivers
+get faster, and a mismatched sense or go gate would show there first.
+
+The rail bench hands the pad over from switch 0 to switch 4 and back, 20 ns apart, with 5 pF and ideal
+levels. It reads each handover's dead time and the time from the new switch's first conduction until
+the pad is within 5 % of VDDIO of its rail. The first c2p pulse from tanks at 0 V is such a full-rail
+step through switch 4, so these figures are the drivers' part of min_pulse_width (design review F1).
+
 The staircase bench steps at the shortest step that the sequencer's step delay may take, 0.9 of the
 period (2.7 ns at tt and 4.05 ns at ss), and holds t1 to t3 on 15 pF tanks on iovss started at the
 levels that the charge-sharing model gives after a fall, (3i+1)/13 of VDDIO. After one warm-up cycle it
@@ -102,9 +111,10 @@ Results
 -------
 
 The figures below are from ``signoff run signoff/ugstair.toml`` on the extracted netlist, run on
-2026-12-20 from 16:33 to 16:41 UTC (``build/signoff/ugstair/spec/values.csv`` and the benches' run
+2026-12-21 from 01:08 to 01:30 UTC (``build/signoff/ugstair/spec/values.csv`` and the benches' run
 logs), with the sizes and the 3 ns step period that the switch-width search chose. Each row is one
-of the configuration's own rows on the benches in ``benches/``.
+of the configuration's own rows on the benches in ``benches/``. The interlock and dead-time rows give
+the worst of their 20 mismatch samples at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -131,8 +141,8 @@ of the configuration's own rows on the benches in ``benches/``.
      - 0
    * - drv4_interlock_order, switch 3 on after switch 1 off (ns)
      - at least 0
-     - 0.79
-     - 1.26
+     - 0.76
+     - 1.22
    * - drv4_interlock_together, two or more switches conducting while s0 rises with s2 and with s4 (ps)
      - at most 0
      - 0
@@ -143,8 +153,8 @@ of the configuration's own rows on the benches in ``benches/``.
      - 1
    * - drv4_dead_time, least time with no switch conducting (ps)
      - at least 50
-     - 463
-     - 834
+     - 441
+     - 801
    * - drv4_settle, largest miss of a level when its switch stops conducting (of VDDIO/4)
      - at most 0.05
      - 0.036
@@ -165,10 +175,37 @@ of the configuration's own rows on the benches in ``benches/``.
      - none
      - 3.84 and 6.35
      - 2.45 and 3.88
+   * - the kit's sg13g2_IOPadOut4mA, DC drive with the pad at the opposite rail, the bound of its peak (mA)
+     - none
+     - 4.00
+     - 2.37
+   * - drv4_rail_dead, dead time as switch 0 hands over to switch 4 (ps)
+     - none
+     - 610
+     - 1057
+   * - drv4_rail_settle and drv4_fall_settle, full-rail step within 5 % of VDDIO through switch 4 and switch 0, 5 pF (ns)
+     - none
+     - 2.60 and 1.95
+     - 3.98 and 3.02
    * - drv4_energy_model and drv4_driver_model, the energy model for the drawn sizes with ideal levels (pJ)
      - none
      - 36.0 and 22.4
      - 28.8 and 17.6
+
+The kit cell's row comes from the study "Drive of the kit's output cell" and not from the sign-off.
+Its sink and source agree within 0.1 mA at each corner. At 5 pF ugs_drv4 peaks at 6.35 mA at tt, 1.6
+times the kit cell's bound, and its DC drive is 2.7 to 3.7 times the kit cell's (rows drv4_source and
+drv4_sink), so no lower peak current than the kit cell's is claimed.
+
+Every mismatch sample holds the interlock rows, and the least dead time over the 40 samples is 441 ps
+at tt and 801 ps at ss, against 463 ps and 834 ps without mismatch in the earlier run.
+
+The first c2p pulse from tanks at 0 V at ss takes 1 ns of level shift, three step delays at the long
+end of the sequencer's tolerance (3 x 4.5 ns x 1.1), the dead time before switch 4 (1057 ps) and the
+settle of switch 4 (3.98 ns), 20.9 ns in all against the 20 ns of min_pulse_width. The drivers at the
+3 ns period therefore miss min_pulse_width at ss before ugs_out4 adds anything. The switch-width search
+now bounds this sum (see "Switch widths"), but has not been run again, and min_pulse_width stands in
+``signoff/pending``.
 
 drc, lvs, pex, lef, original, rebuilt and logic pass in the same run, and the contact-spacing fault
 fails drc. The kit's DRC deck runs without its antenna and density rules, which signoff leaves out for

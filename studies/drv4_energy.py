@@ -17,7 +17,8 @@ from tech.kitfiles import KitError, write_atomic
 ROOT = Path(__file__).resolve().parents[1]
 PROGRAM = "drv4_energy"
 COMMAND = "python3 -m studies.drv4_energy"
-DEFAULT_NETLISTS = ("tests/cases/ugs_drv4_first.cdl", "tests/cases/ugs_drv4_second.cdl", "cells/ugs_drv4.cdl")
+DEFAULT_NETLISTS = ("tests/cases/ugs_drv4_first.cdl", "tests/cases/ugs_drv4_second.cdl", "cells/ugs_drv4.cdl",
+                    "tests/cases/ugs_drv4_stepped.cdl")
 # the cells drawn and extracted, by their sizes and the schematic that the tables set beside them
 EXTRACTED_CELLS = (("tests/cases/ugs_drv4_second.toml", "tests/cases/ugs_drv4_second.cdl"),
                    ("cells/ugs_drv4.toml", "cells/ugs_drv4.cdl"))
@@ -39,6 +40,16 @@ GROUPS = {
     "arbiter": "interlock",
     "intent": "interlock",
     "go": "interlock",
+    "select": "interlock",
+    "grant": "interlock",
+    "pullup": "taper stages",
+    "pulldown": "taper stages",
+    "level": "taper stages",
+    "delay": "t2 step",
+    "down": "t2 step",
+    "up": "t2 step",
+    "raise": "t2 step",
+    "share": "t2 step",
 }
 
 SEQUENCE = (0, 1, 2, 3, 4, 3, 2, 1)
@@ -541,7 +552,8 @@ def extracted_split(sizes_path, folder):
 
 def parts(cell, figures):
     """Charge per cycle in pC by part, in report order, with the total last."""
-    groups = list(dict.fromkeys(GROUPS.values()))
+    present = {gate.group for gate in cell.gates.values()}
+    groups = [group for group in dict.fromkeys(GROUPS.values()) if group in present]
     switch = {index: figures[f"sw{index}"] for index in cell.switches}
     supply = {group: 0.0 for group in groups}
     crowbar = {group: 0.0 for group in groups}

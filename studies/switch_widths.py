@@ -51,6 +51,9 @@ PERIOD_STEP = 0.25e-9
 SWEEP_FIXED = 4.5e-9
 SWEEP_STEPS = 3
 TOGGLE_MARGIN = 0.1
+# Design review F1: the first c2p pulse from tanks at 0 V at ss takes the level shifter, three step delays at the
+# long end of the sequencer's tolerance, a dead time and the full-rail settle of switch 4, within the least pulse.
+SHIFT_DELAY = 1e-9
 # A run that stalls at a pad diode is run again at these maximum steps in turn (see "Pad diode stall").
 RETRY_STEPS = ("150p", "100p")
 # the folder of a failed run, which the tables leave out
@@ -65,6 +68,7 @@ ROWS = {
     "source_tt": ("drv4_source_tt", "min"),
     "source_ss": ("drv4_source_ss", "min"),
     "toggle": ("toggle_rate", "min"),
+    "pulse": ("min_pulse_width", "max"),
 }
 
 
@@ -248,8 +252,9 @@ def bench_deck(bench, netlist, corner_name, parameters=None):
 
 
 def jobs(slow_energy=False):
-    """The runs of one candidate: staircase and drive at tt and ss, energy at tt (and ss)."""
+    """The runs of one candidate: staircase, drive and full-rail steps at tt and ss, energy at tt (and ss)."""
     found = [("staircase_drv4", name) for name in CORNERS] + [("drive_drv4", name) for name in CORNERS]
+    found += [("rail_drv4", name) for name in CORNERS]
     return found + [("energy_drv4", name) for name in (CORNERS if slow_energy else ("tt",))]
 
 
@@ -316,6 +321,8 @@ def summary(found):
             "load_tt": figure(found, "energy_drv4", "tt", "load_pj"),
             # no row binds it, but every row of the cell must be measured at both corners
             "load_ss": figure(found, "energy_drv4", "ss", "load_pj"),
+            "rail_dead_ss": figure(found, "rail_drv4", "ss", "rise_dead_ps"),
+            "rail_settle_ss": figure(found, "rail_drv4", "ss", "rise_settle_ns"),
             "misses_tt": [figure(found, "staircase_drv4", "tt", f"miss{step}") for step in MEASURED_STEPS],
             "misses_ss": [figure(found, "staircase_drv4", "ss", f"miss{step}") for step in MEASURED_STEPS],
         }, None
@@ -323,11 +330,32 @@ def summary(found):
         return None, str(error)
 
 
+def first_pulse(figures, sizes):
+    """The time in ns from a c2p edge at ss until the pad is within 5 % of VDDIO of iovdd on the first pulse
+    from tanks at 0 V: the level shifter, three step delays at the long end of the tolerance, the dead time
+    before switch 4 and its full-rail settle, as design review F1 adds them."""
+    step = read_step_table(sizes)
+    slow_step = step["period"] * step["slow_ratio"] * (1 + step["tolerance"])
+    for name in ("rail_dead_ss", "rail_settle_ss"):
+        value = figures.get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise StudyError(f"no first pulse without a measured {name}, not {value!r}")
+    return (SHIFT_DELAY + SWEEP_STEPS * slow_step) * 1e9 + figures["rail_dead_ss"] * 1e-3 + figures["rail_settle_ss"]
+
+
+def read_step_table(sizes):
+    try:
+        return read_step(sizes)
+    except NetlistError as error:
+        raise StudyError(str(error)) from None
+
+
 def violation(figures, bounds):
-    """How far a candidate misses settling, dead time and DC drive, each as a fraction of its bound; 0 when it
-    meets them all. Settling counts every step that misses, so that a move which mends one step of several
-    counts. The driver budget is a row of its own and not a constraint of the search."""
+    """How far a candidate misses settling, dead time, DC drive and the first pulse, each as a fraction of its
+    bound; 0 when it meets them all. Settling counts every step that misses, so that a move which mends one
+    step of several counts. The driver budget is a row of its own and not a constraint of the search."""
     pairs = [(miss, bounds["settle"], "max") for miss in figures["misses_tt"] + figures["misses_ss"]]
+    pairs.append((figures["pulse_ss"], bounds["pulse"], "max"))
     pairs += [
         (figures["settle_tt"], bounds["settle"], "max"), (figures["settle_ss"], bounds["settle"], "max"),
         (figures["dead_tt"], bounds["dead"], "min"), (figures["dead_ss"], bounds["dead"], "min"),
@@ -397,13 +425,22 @@ def runner_up(best, seen):
     return min(others, key=lambda candidate: candidate.rank) if others else None
 
 
+def judged(found, sizes):
+    """The figures that the search judges a candidate by, with its first pulse at ss, or None and the reason."""
+    figures, reason = summary(found)
+    if figures is not None:
+        figures["pulse_ss"] = first_pulse(figures, sizes)
+    return figures, reason
+
+
 def spice_judge(work, period, pool):
     counter = iter(range(1, 10000))
 
     def judge(labels, trials):
         folders = [Path(work) / f"candidate{next(counter):03d}" for _ in trials]
         found = evaluate(list(zip(trials, folders)), period, pool, slow_energy=True)
-        return [summary(figures) if figures is not None else (None, reason) for figures, reason in found]
+        return [judged(figures, sizes) if figures is not None else (None, reason)
+                for sizes, (figures, reason) in zip(trials, found)]
 
     return judge
 
@@ -519,12 +556,12 @@ def period_rows(searches):
         figures = best.figures
         if figures is None:
             rows.append([f"{period * 1e9:g}", str(count), f"not measured ({RUN_FOLDER.sub('', best.reason)})"]
-                        + ["-"] * 6)
+                        + ["-"] * 7)
             continue
         outcome = "meets every row" if best.rank[0] == 0 else f"misses by {best.rank[1]:.3f}"
         rows.append([f"{period * 1e9:g}", str(count), outcome, f"{figures['load_tt']:.2f}",
                      f"{figures['driver_tt']:.2f}", f"{figures['settle_tt']:.4f}", f"{figures['settle_ss']:.4f}",
-                     f"{figures['dead_tt']:.0f}", f"{figures['dead_ss']:.0f}"])
+                     f"{figures['dead_tt']:.0f}", f"{figures['dead_ss']:.0f}", f"{figures['pulse_ss']:.2f}"])
     return rows
 
 
@@ -573,9 +610,9 @@ def results(work, start_path=START, evaluations=EVALUATIONS, workers=JOBS):
               f"{period * 1e9:g} ns. The chosen sizes {met}.", ""]
     lines += ["Step periods", "~~~~~~~~~~~~", "",
               "The best candidate of each period as the search measured it: energies at tt in pJ, the largest miss "
-              "of VDDIO/4 and the least dead time in ps.", ""]
+              "of VDDIO/4, the least dead time in ps and the first pulse at ss in ns (design review F1).", ""]
     lines += rst_table(["period, ns", "evaluations", "outcome", "5 pF", "1 fF", "miss tt", "miss ss", "dead tt",
-                        "dead ss"], period_rows(searches))
+                        "dead ss", "pulse ss"], period_rows(searches))
     lines += ["", "Chosen sizes", "~~~~~~~~~~~~", "",
               "Widths and lengths are in um. A stage is given as the NMOS and PMOS finger widths and the finger count.",
               ""]
@@ -607,10 +644,7 @@ def results(work, start_path=START, evaluations=EVALUATIONS, workers=JOBS):
 
 
 def step_ratio(sizes):
-    try:
-        return read_step(sizes)["slow_ratio"]
-    except NetlistError as error:
-        raise StudyError(str(error)) from None
+    return read_step_table(sizes)["slow_ratio"]
 
 
 def describe(candidate):

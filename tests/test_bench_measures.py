@@ -663,3 +663,55 @@ def test_port_missing_fails_the_run(tmp_path, bench):
 def test_misses_are_listed():
     misses = {name for name in globals() if name.startswith("test_miss_")}
     assert misses == set(KNOWN_MISSES)
+
+
+# full-rail steps
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_rail_hand_calculation(tmp_path, corner):
+    # the pad charges and discharges through one resistance to within 5 %, ln(20) time constants
+    figures, run = run_bench("rail_drv4", IDEAL, tmp_path, max_step=FINE_STEP, ron=200, **supplies(corner))
+    assert run.returncode == 0, run.stderr
+    settle = 200 * corner_load(corner) * math.log(20) * 1e9
+    assert figures["rise_settle_ns"] == pytest.approx(settle, rel=0.01)
+    assert figures["fall_settle_ns"] == pytest.approx(settle, rel=0.01)
+    assert figures["rise_dead_ps"] == pytest.approx(200, abs=5)
+    assert figures["fall_dead_ps"] == pytest.approx(200, abs=5)
+
+
+@pytest.mark.parametrize("rise, fall", [(100, 400), (400, 100)])
+def test_rail_steps_keep_their_own_switch(tmp_path, rise, fall):
+    figures, _ = run_bench("rail_drv4", IDEAL, tmp_path, max_step=FINE_STEP, ron4=rise, ron0=fall)
+    load = corner_load("tt") * math.log(20) * 1e9
+    assert figures["rise_settle_ns"] == pytest.approx(rise * load, rel=0.01)
+    assert figures["fall_settle_ns"] == pytest.approx(fall * load, rel=0.01)
+
+
+@pytest.mark.parametrize("off, on", [("off_delay0", "on_delay4"), ("off_delay4", "on_delay0")])
+def test_rail_dead_time_of_each_handover(tmp_path, off, on):
+    figures, _ = run_bench("rail_drv4", IDEAL, tmp_path, max_step=FINE_STEP, **{off: "100p", on: "700p"})
+    read = "rise_dead_ps" if on == "on_delay4" else "fall_dead_ps"
+    other = "fall_dead_ps" if read == "rise_dead_ps" else "rise_dead_ps"
+    assert figures[read] == pytest.approx(600, abs=5)
+    assert figures[other] == pytest.approx(200, abs=5)
+
+
+def test_rail_pad_that_never_arrives(tmp_path):
+    # 20 ns of hold are about 2.7 time constants of 1.5 kOhm and 5 pF, short of the 3 that 5 % needs
+    figures, _ = run_bench("rail_drv4", IDEAL, tmp_path, max_step=FINE_STEP, ron=1500)
+    assert figures["rise_settle_ns"] is None
+    assert figures["fall_settle_ns"] is None
+
+
+def test_rail_switch4_never_on(tmp_path):
+    # Switch 0 conducts from the operating point on, which the stand-in's delay lines hold for their
+    # whole delay, so only switch 4 can be kept from ever conducting.
+    figures, _ = run_bench("rail_drv4", IDEAL, tmp_path, max_step=FINE_STEP, on_delay4=NEVER)
+    assert figures["rise_dead_ps"] is None
+    assert figures["rise_settle_ns"] is None
+
+
+def test_rail_without_gates(tmp_path):
+    figures, run = run_bench("rail_drv4", STUCK, tmp_path)
+    assert run.returncode != 0
+    assert re.search(GATE_PROBE_FLOATS, said(run))

@@ -14,6 +14,7 @@ OWN_DECKS = {
     "drive_drv4": "benches/drive_drv4.sp",
     "staircase_drv4": "benches/staircase_drv4.sp",
     "energy_drv4": "benches/energy_drv4.sp",
+    "rail_drv4": "benches/rail_drv4.sp",
     "tank": "benches/tank.sp",
     "seg_drv4": "benches/seg_drv4.sp",
     "seg_tank": "benches/seg_tank.sp",

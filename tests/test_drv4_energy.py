@@ -332,8 +332,9 @@ def test_published_rows_add_up(study_run):
     text, _ = study_run
     parts_text = text[:re.search(r"(?m)^\.\. table:: .* extracted at ", text).start()]
     rows = [line.split() for line in parts_text.splitlines() if line.startswith("   ") and line.split()[-1] == "%"]
-    tables = [rows[k:k + 7] for k in range(0, len(rows), 7)]
-    assert len(tables) == 6
+    ends = [k for k, row in enumerate(rows) if row[0] == "total"]
+    tables = [rows[start + 1:end + 1] for start, end in zip([-1] + ends, ends)]
+    assert len(tables) == 2 * len(DEFAULT_NETLISTS) and ends[-1] == len(rows) - 1
     for table in tables:
         assert table[-1][0] == "total"
         charges = [float(row[-3]) for row in table]

@@ -13,13 +13,14 @@ ROOT = Path(__file__).resolve().parents[1]
 CASE_SIZES = ROOT / "tests" / "cases" / "drv4_sizes.toml"
 RESULTS = ROOT / "doc" / "studies" / "switch_widths_results.rst"
 BOUNDS = {"settle": 0.05, "dead": 50.0, "sink_tt": 4.0, "sink_ss": 2.3, "source_tt": 4.0, "source_ss": 2.3,
-          "toggle": 25.0}
+          "toggle": 25.0, "pulse": 20.0}
 
 
 def good_figures(**changes):
     figures = {"settle_tt": 0.03, "settle_ss": 0.04, "dead_tt": 300.0, "dead_ss": 500.0, "sink_tt": 8.0,
                "sink_ss": 5.0, "source_tt": 8.0, "source_ss": 5.0, "driver_tt": 20.0, "load_tt": 35.0,
-               "move_tt": 0.02, "move_ss": 0.02, "misses_tt": [0.03] * 16, "misses_ss": [0.04] * 16}
+               "move_tt": 0.02, "move_ss": 0.02, "misses_tt": [0.03] * 16, "misses_ss": [0.04] * 16,
+               "rail_dead_ss": 800.0, "rail_settle_ss": 3.0, "pulse_ss": 18.0}
     figures.update(changes)
     return figures
 
@@ -75,6 +76,7 @@ def test_stage_knob_moves_one_stage():
     ("dead_tt", 50.0, "dead", "min"), ("dead_ss", 50.0, "dead", "min"),
     ("sink_tt", 4.0, "sink_tt", "min"), ("sink_ss", 2.3, "sink_ss", "min"),
     ("source_tt", 4.0, "source_tt", "min"), ("source_ss", 2.3, "source_ss", "min"),
+    ("pulse_ss", 20.0, "pulse", "max"),
 ])
 def test_violation_just_past_each_bound(name, value, bound, sense):
     inside = value * (0.999 if sense == "max" else 1.001)
@@ -91,6 +93,33 @@ def test_every_step_that_misses_counts(corner, step):
     assert sweep.violation(good_figures(**{f"misses_{corner}": misses}), BOUNDS) == pytest.approx(0.01)
     misses[15 - step if step != 7 else 8] = 0.0505
     assert sweep.violation(good_figures(**{f"misses_{corner}": misses}), BOUNDS) == pytest.approx(0.02)
+
+
+def test_first_pulse_by_hand():
+    # 1 ns of level shift, three steps of 3 ns x 1.5 x 1.1 at ss, 1 ns of dead time and 4 ns of settling
+    figures = good_figures(rail_dead_ss=1000.0, rail_settle_ss=4.0)
+    assert sweep.first_pulse(figures, sweep.with_period(sizes(), 3e-9)) == pytest.approx(1 + 3 * 4.95 + 1 + 4)
+
+
+def test_first_pulse_grows_with_the_period():
+    short = sweep.with_period(sizes(), 2.5e-9)
+    long = sweep.with_period(sizes(), 3e-9)
+    assert sweep.first_pulse(good_figures(), long) - sweep.first_pulse(good_figures(), short) \
+        == pytest.approx(3 * 0.5 * 1.5 * 1.1)
+
+
+@pytest.mark.parametrize("name", ["rail_dead_ss", "rail_settle_ss"])
+@pytest.mark.parametrize("value", [None, float("nan"), -1.0, "3"])
+def test_first_pulse_refuses_a_missing_or_garbled_figure(name, value):
+    with pytest.raises(sweep.StudyError, match=name):
+        sweep.first_pulse(good_figures(**{name: value}), sizes())
+
+
+def test_first_pulse_needs_the_step_table():
+    moved = sizes()
+    del moved["step"]
+    with pytest.raises(sweep.StudyError, match="step"):
+        sweep.first_pulse(good_figures(), moved)
 
 
 def test_driver_energy_is_not_a_constraint():
@@ -435,7 +464,8 @@ def test_missing_bench_fails():
 
 def test_failed_run_leaves_no_figures():
     found = {key: {"settle_error": 0.01, "dead_ps": 300.0, "float_move": 0.01, "sink_ma": 8.0, "source_ma": 8.0,
-                   "driver_pj": 20.0, "load_pj": 30.0} | {f"miss{step}": 0.01 for step in range(9, 25)}
+                   "driver_pj": 20.0, "load_pj": 30.0, "rise_dead_ps": 800.0, "rise_settle_ns": 3.0}
+             | {f"miss{step}": 0.01 for step in range(9, 25)}
              for key in sweep.jobs(slow_energy=True)}
     figures, reason = sweep.summary(found)
     assert reason is None and figures["load_tt"] == 30.0
@@ -466,15 +496,29 @@ def test_committed_sizes_are_the_chosen_ones():
     assert (ROOT / "cells" / "ugs_drv4.toml").read_text() == sweep.dump_sizes(committed)
 
 
-def test_chosen_sizes_measure_as_committed(tmp_path):
+@pytest.fixture(scope="module")
+def committed_run(tmp_path_factory):
     with open(ROOT / "cells" / "ugs_drv4.toml", "rb") as handle:
         committed = tomllib.load(handle)
     period = committed["step"]["period_ns"] * 1e-9
     with ThreadPoolExecutor(4) as pool:
-        (found, reason), = sweep.evaluate([(committed, tmp_path)], period, pool, slow_energy=True)
+        (found, reason), = sweep.evaluate([(committed, tmp_path_factory.mktemp("committed"))], period, pool,
+                                          slow_energy=True)
     assert reason is None, reason
+    return committed, found
+
+
+def test_chosen_sizes_measure_as_committed(committed_run):
+    _, found = committed_run
     table = table_after("Figures of the chosen sizes")
     assert table[3:-1] == sweep.rst_table(["figure", "tt", "ss"], sweep.figure_rows(found))[3:-1]
-    figures, reason = sweep.summary(found)
+
+
+# Listed miss: the committed sizes were chosen at 3 ns before the search kept the first pulse at ss within
+# min_pulse_width, and their first pulse takes about 20.9 ns against 20 (row min_pulse_width in signoff/pending).
+@pytest.mark.xfail(strict=True, reason="the committed sizes miss the first-pulse budget at ss (design review F1)")
+def test_chosen_sizes_meet_every_constraint_of_the_search(committed_run):
+    committed, found = committed_run
+    figures, reason = sweep.judged(found, committed)
     assert reason is None, reason
     assert sweep.score(figures, sweep.limits())[0] == 0

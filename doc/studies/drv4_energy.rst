@@ -135,8 +135,9 @@ The tables below were written by ``python3 -m studies.drv4_energy`` with ngspice
 kit's mos, cap and dio sections of each corner, every run at the present step period of 3 ns at
 tt and 4.5 ns at ss. The first cell is ``tests/cases/ugs_drv4_first.cdl``, the second cell, as
 the search sized it at 2.5 ns before the driver repair, ``tests/cases/ugs_drv4_second.cdl`` and
-``tests/cases/ugs_drv4_second.toml``, and the present cell ``cells/ugs_drv4.cdl`` and
-``cells/ugs_drv4.toml``.
+``tests/cases/ugs_drv4_second.toml``, the present cell ``cells/ugs_drv4.cdl`` and
+``cells/ugs_drv4.toml``, and the schematic with stepped drivers ``tests/cases/ugs_drv4_stepped.cdl``
+(see "Stepped drivers").
 
 .. include:: drv4_energy_results.rst
 
@@ -208,3 +209,34 @@ the switch gate nets run about 100 um down to the switches.
 
 Neither the schematic nor the extracted cell meets the 16 pJ of drv4_driver_energy, which stands
 in the pending list with the extracted figure.
+
+Stepped drivers
+---------------
+
+``tests/cases/ugs_drv4_stepped.cdl`` is a schematic of ugs_drv4 with the present switches and
+drivers of another kind. ``python3 -m studies.stepped_driver`` writes it from
+``studies/stepped_driver.toml``. It has no layout, so it is measured on the schematic only. It tries
+three parts of the drivers' redesign:
+
+- A select is granted while no lower select is high. The grant is a NOR of the select's own inverse
+  and the lower selects, so it moves only with its own select, and of two selects that rise together
+  only the lower one is granted.
+- The go gate of a switch is a five-input NAND of its grant and the senses of the four other
+  switches. Each sense is an inverter on that switch's own gate, with a relay inverter for a PMOS gate.
+- The gates of switches 2 and 3 pass through t2 on the way up and down. A split last stage holds the
+  pull-down while an early and a late copy of the go signal are both low and the pull-up while both
+  are high. In between, an NMOS level switch joins the gate to t2. Two delay inverters make the late
+  copy, a NOR and a NAND drive the pull-down and the pull-up, and an inverter and a NOR drive the level
+  switch. The study books these six gates as a part of their own, the t2 step.
+
+At tt the schematic draws 27.86 pJ (8.442 pC) a cycle against the present cell's 31.05 pJ
+(9.410 pC), 0.968 pC less. The interlock takes 1.543 pC against 3.273 pC, 1.730 pC less. The six
+gates that control the step take 1.893 pC and 0.277 pC of crowbar. A step that reached t2 exactly would
+return half the gate charge of switches 2 and 3. With the gate capacitances that
+``python3 -m model.energy`` gives for these widths, 132 and 108 fF, that is 2 x (132 + 108) fF x
+1.65 V, about 0.8 pC a cycle. Two of the six gates, the NOR and the NAND, drive the split last stage
+and stand in for a taper stage, so not all of their 2.17 pC is the step's own. Against at most
+0.8 pC returned, the step as drawn here gains little or nothing, and the prototype's saving comes
+from its interlock. The
+level switches deliver part of the gate charge of switches 2 and 3 from t2, and the switch gates'
+meters count it with the rest, so the part of the taper stages in its table reads that much low.

@@ -53,6 +53,13 @@ misses so that a move which mends one of several steps counts. A candidate that 
 ranks last. The driver budget (drv4_driver_energy) is a row of its own and no constraint of the
 search.
 
+A candidate must also fit the first c2p pulse from tanks at 0 V at ss within min_pulse_width
+(design review F1): 1 ns of level shift, three step delays at the ss period times 1.1, the long end
+of the sequencer's tolerance, the dead time before switch 4 and the settle of switch 4 to within 5 %
+of VDDIO, both read from ``rail_drv4`` at ss. That sum is bounded like the other rows. The committed
+sizes were chosen before this bound was added, and at 3 ns they take 20.9 ns against 20 ns. The
+search has not been run with it yet, so the tables below do not show it.
+
 Step period
 -----------
 
@@ -84,7 +91,9 @@ The tables below were written by ``python3 -m studies.switch_widths --workers 7`
 ``make studies``) with ngspice 45, one ngspice thread a run, in ``build/studies/switch_widths``.
 ``tests/test_switch_widths.py`` draws, extracts and measures the committed sizes again at the
 committed period and compares the figures with the table, and checks that
-``cells/ugs_drv4.toml`` holds the chosen sizes. It does not repeat the search. Its other cases
+``cells/ugs_drv4.toml`` holds the chosen sizes. It does not repeat the search. The case that the
+committed sizes meet every constraint of the search fails on the first pulse and stays in as a listed
+miss. Its other cases
 hold the ranking just past each bound, the order and step of the knobs, the count limit, the
 longest period against the formula above and just past each period step, the choice of a period
 with unequal candidates in both orders, the retries of a stalled run and the failures of a
