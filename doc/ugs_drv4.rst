@@ -83,8 +83,11 @@ iovdd start 4/13 of VDDIO, or 1.23 steps, from their level, and a step into a ta
 tank and the load in series. Tests with ideal switches compare each step's miss with the model's
 figure for the same switch resistances (``tests/test_bench_measures.py``).
 
-Every bench uses a maximum step of 200 ps, the step with which "Transient maximum step" ran every
-bench at both corners on the extracted cell.
+Every bench uses a maximum step of 200 ps. "Transient maximum step" now runs every bench with its
+stimulus shifted by four small offsets and chooses 150 ps, because the energy bench at ss stalled with
+200 ps at two of the offsets. The benches take the new step with the next run of the switch-width
+search, whose committed figures were measured at 200 ps, and until then the step stands in
+``signoff/pending``.
 
 Simulation at the slow corner
 -----------------------------
@@ -106,6 +109,16 @@ The cause lies in the kit's model as ngspice evaluates it. The project neither e
 leaves the diodes out of a netlist, so the fix is in the step control: the benches use the maximum
 step that the step study found to run every bench at both corners, and that study is run again after
 every change of the layout or of a bench.
+
+A step that runs the project's own decks does not protect other decks on the same cell, such as those
+that the sign-off writes for its arcs check on ugs_out4. The step study therefore runs every bench with
+its stimulus shifted in time by 0, 23, 41 and 67 ps, and keeps only a step with which every bench ran
+at both corners and every offset. With 200 ps the energy bench at ss stalled at two of the four
+offsets, and every run ran only with 150 ps, 300 ps and from 500 ps upward. The steps on either side
+of 150 ps each stalled a bench at some offset, so even the chosen step has a margin of one step of the
+table. A deck with ideal level sources, 4.5 ns steps at ss, 100 ps select edges and 5 pF was reported
+to stall at 150 ps and 200 ps and to run at 100 ps and 300 ps, also with the ngspice options
+reltol=5e-3, vntol=5e-5, abstol=1e-11 and rshunt=1e11. That deck and those options were not run here.
 
 Results
 -------

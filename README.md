@@ -4,7 +4,7 @@ Ugstair is a library of 3.3 V output cells for the pad ring of the IHP SG13G2 op
 
 The cells sit in the ring like the kit's `sg13g2_IOPadOut*` cells. Each is 180 um tall, a whole number of `sg13g2_ioSite` sites wide, carries every ring band of the kit's pads across its full width and uses the kit's pin names. The slot template (`tech/padring.toml`) and the rule table (`tech/rules.toml`) are read from the kit's own files, and every layout is drawn with gdstk from these two tables alone.
 
-The first cell is `ugs_drv4`, the switch bank of the N = 4 output. Switches 0 to 2 are hv NMOS from the pad to iovss, t1 and t2, switches 3 and 4 are hv PMOS from the pad to t3 and iovdd. Each switch has a tapered hv gate driver with break-before-make: a latch of five arbiter gates grants one select at a time, so that of two selects that rise together only one gets through, and a granted switch closes only once every other switch's gate is seen off. A switch opens as soon as its select falls. The pad carries the kit's protection devices (two dantenna and two dpantenna diodes), and the pad-connected switches sit in guard rings. The energy model (`model/`, `python3 -m model.energy`) gives E_cycle and its parts (the ideal C_L·VDDIO²/N, the loss of finite tanks and incomplete settling, the switch gates, the drivers and the sequencer) for a cell's drawn sizes (`doc/energy_model.rst`). The studies in `doc/studies/` measure the kit's hv devices as switches, show with ideal switches in ngspice that the model holds, choose the tank size, size the switches and drivers of ugs_drv4 and choose the step period by count-limited searches on the sign-off's own benches and extraction, split the drivers' iovdd charge by stage and the extracted cell's by net, with a schematic of drivers whose gates step through t2 beside them, show with runs of the lone pad diodes why the kit's dantenna stalls ngspice transients, measure the DC drive of the kit's sg13g2_IOPadOut4mA that bounds its peak current, and run every bench of ugs_drv4 on the extracted cell over a range of maximum steps to choose the benches' step. pytest runs every study again and compares its results with the committed ones, except the switch-width search, whose chosen sizes it measures again. The sequencer's step period is written once, in the `[step]` table of `cells/ugs_drv4.toml`, and `python3 -m benches.step_period` writes it into `benches/step_period.inc` for the decks. The cell's notes are in `doc/ugs_drv4.rst`.
+The first cell is `ugs_drv4`, the switch bank of the N = 4 output. Switches 0 to 2 are hv NMOS from the pad to iovss, t1 and t2, switches 3 and 4 are hv PMOS from the pad to t3 and iovdd. Each switch has a tapered hv gate driver with break-before-make: a latch of five arbiter gates grants one select at a time, so that of two selects that rise together only one gets through, and a granted switch closes only once every other switch's gate is seen off. A switch opens as soon as its select falls. The pad carries the kit's protection devices (two dantenna and two dpantenna diodes), and the pad-connected switches sit in guard rings. The energy model (`model/`, `python3 -m model.energy`) gives E_cycle and its parts (the ideal C_L·VDDIO²/N, the loss of finite tanks and incomplete settling, the switch gates, the drivers and the sequencer) for a cell's drawn sizes (`doc/energy_model.rst`). The studies in `doc/studies/` measure the kit's hv devices as switches, show with ideal switches in ngspice that the model holds, choose the tank size, size the switches and drivers of ugs_drv4 and choose the step period by count-limited searches on the sign-off's own benches and extraction, split the drivers' iovdd charge by stage and the extracted cell's by net, with a schematic of drivers whose gates step through t2 beside them, show with runs of the lone pad diodes why the kit's dantenna stalls ngspice transients, measure the DC drive of the kit's sg13g2_IOPadOut4mA that bounds its peak current, and run every bench of ugs_drv4 on the extracted cell over a range of maximum steps and stimulus offsets to choose the benches' step. pytest runs every study again and compares its results with the committed ones, except the switch-width search, whose chosen sizes it measures again. The sequencer's step period is written once, in the `[step]` table of `cells/ugs_drv4.toml`, and `python3 -m benches.step_period` writes it into `benches/step_period.inc` for the decks. The cell's notes are in `doc/ugs_drv4.rst`.
 
 `ugs_tank` holds levels 1 to 3 of the N = 4 output: for each level a column of three cap_cmim devices with every bottom plate on iovss and the top plates joined on TopMetal1. Each level reaches Metal2 through exactly one via stack in a band gap, which is its only contact with the rest of the output. The cell is 300 um wide, and its notes are in `doc/ugs_tank.rst`.
 
