@@ -191,7 +191,7 @@ Review of the drivers' third design and ugs_out4
      - The switch-gate share of the driver budget came from ideal gate sources, and the project's drivers add 16 %, so the shares did not add up to 16 pJ.
      - medium
      - The gates of switches 2 and 3 step through t2, and the shares are 6.5 pJ for the switch gates with their last stages, 3.5 pJ for the other stages and the t2 switches, 5 pJ for the interlock with its wiring and 1 pJ of crowbar.
-     - Row drv4_driver_energy on ``benches/energy_drv4.sp``, 41.2 pJ at tt in ``signoff/pending``, and the split by part and by net of "Driver energy of ugs_drv4". Pending: the drivers that step through t2 and the split by these shares, which the redesign of the drivers brings.
+     - Row drv4_driver_energy on ``benches/energy_drv4.sp``, 41.2 pJ at tt in ``signoff/pending``, and the split by part and by net of "Driver energy of ugs_drv4". The same study books a schematic whose gates of switches 2 and 3 pass through t2 (``python3 -m studies.stepped_driver``, section Stepped drivers): the step's control takes 2.17 pC a cycle at tt with its crowbar, against at most about 0.8 pC that an exact step returns. Pending: drawn drivers that step through t2 and the split by these shares, which the redesign of the drivers brings.
    * - F4
      - ugs_tank and ugs_out4 once each, with two copies of each in their abutment rows, hold 188,784 um² of MIM in the sign-off's one layout, over MIM.gR's 174,800 um².
      - medium

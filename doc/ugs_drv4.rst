@@ -83,11 +83,9 @@ iovdd start 4/13 of VDDIO, or 1.23 steps, from their level, and a step into a ta
 tank and the load in series. Tests with ideal switches compare each step's miss with the model's
 figure for the same switch resistances (``tests/test_bench_measures.py``).
 
-Every bench uses a maximum step of 200 ps. "Transient maximum step" now runs every bench with its
-stimulus shifted by four small offsets and chooses 150 ps, because the energy bench at ss stalled with
-200 ps at two of the offsets. The benches take the new step with the next run of the switch-width
-search, whose committed figures were measured at 200 ps, and until then the step stands in
-``signoff/pending``.
+Every bench uses a maximum step of 200 ps. The step study now chooses 150 ps (see "Simulation at the
+slow corner"). The benches take the new step with the next run of the switch-width search, whose
+committed figures were measured at 200 ps, and until then the step stands in ``signoff/pending``.
 
 Simulation at the slow corner
 -----------------------------
@@ -210,12 +208,12 @@ Its sink and source agree within 0.1 mA at each corner. At 5 pF ugs_drv4 peaks a
 times the kit cell's bound, and its DC drive is 2.7 to 3.7 times the kit cell's (rows drv4_source and
 drv4_sink), so no lower peak current than the kit cell's is claimed.
 
-Every mismatch sample holds the interlock rows, and the least dead time over the 40 samples is 441 ps
-at tt and 801 ps at ss, against 463 ps and 834 ps without mismatch in the earlier run.
+Every mismatch sample holds the interlock rows. Without mismatch, the run of 2026-12-20 at 16:33 UTC
+read a least dead time of 463 ps at tt and 834 ps at ss.
 
 The first c2p pulse from tanks at 0 V at ss takes 1 ns of level shift, three step delays at the long
-end of the sequencer's tolerance (3 x 4.5 ns x 1.1), the dead time before switch 4 (1057 ps) and the
-settle of switch 4 (3.98 ns), 20.9 ns in all against the 20 ns of min_pulse_width. The drivers at the
+end of the sequencer's tolerance (3 x 4.5 ns x 1.1), and the rail bench's dead time and settle of
+switch 4 at ss, 20.9 ns in all against the 20 ns of min_pulse_width. The drivers at the
 3 ns period therefore miss min_pulse_width at ss before ugs_out4 adds anything. The switch-width search
 now bounds this sum (see "Switch widths"), but has not been run again, and min_pulse_width stands in
 ``signoff/pending``.
