@@ -54,7 +54,7 @@ First review
      - The pad's dantenna and dpantenna diodes stall ngspice transients at some maximum steps, and at 125 C also at 20 ps.
      - high
      - Every bench uses one maximum step that runs at both corners on the extracted netlist, and each bench has a short ``minutes`` limit. The stall is numerical: the kit's dantenna steps its current and stored charge at 3·n·Vt of reverse bias in ngspice, so no step is safe in every netlist, and the step study is run again after each change of the layout or a bench.
-     - The ``ugs_drv4`` benches at tt and ss in every sign-off run, where a stalled bench fails its rows. The pad diode stall study (``doc/studies/diode_stall.rst``, ``tests/test_diode_stall.py``) shows the step with the lone diodes, and the step study (``doc/studies/step_size.rst``, ``tests/test_step_size.py``) chose 200 ps from counted runs of every bench on the extracted cell, and ran again on the cell of the driver repair. It now also shifts each bench's stimulus by four small offsets and chooses 150 ps, because the energy bench at ss stalled with 200 ps at two offsets. The benches keep 200 ps until the next run of the switch-width search, and the step stands in ``signoff/pending``. The switch-width search measures every candidate's energy bench at ss too, because the sizes that it first chose stalled that bench at every step.
+     - The ``ugs_drv4`` benches at tt and ss in every sign-off run, where a stalled bench fails its rows. The pad diode stall study (``doc/studies/diode_stall.rst``, ``tests/test_diode_stall.py``) shows the step with the lone diodes, and the step study (``doc/studies/step_size.rst``, ``tests/test_step_size.py``) chose 200 ps from counted runs of every bench on the extracted cell, and ran again on the cell of the driver repair. It now also shifts each bench's stimulus by four small offsets and chooses 150 ps, because the energy bench at ss stalled with 200 ps at two offsets. With 150 ps, however, the sign-off's interlock bench stalled at ss on one of its 20 mismatch samples, which the study does not run, so the benches keep 200 ps, with which every deck of the sign-off ran. The switch-width search measures every candidate's energy bench at ss too, because the sizes that it first chose stalled that bench at every step.
    * - P2
      - Switches 0 and N see the full rail, and the kit draws its pad-connected clamps at L = 0.6 um.
      - medium

@@ -83,9 +83,8 @@ iovdd start 4/13 of VDDIO, or 1.23 steps, from their level, and a step into a ta
 tank and the load in series. Tests with ideal switches compare each step's miss with the model's
 figure for the same switch resistances (``tests/test_bench_measures.py``).
 
-Every bench uses a maximum step of 200 ps. The step study now chooses 150 ps (see "Simulation at the
-slow corner"). The benches take the new step with the next run of the switch-width search, whose
-committed figures were measured at 200 ps, and until then the step stands in ``signoff/pending``.
+Every bench uses a maximum step of 200 ps, with which every deck of the sign-off runs at both corners,
+mismatch samples included (see "Simulation at the slow corner").
 
 Simulation at the slow corner
 -----------------------------
@@ -114,9 +113,13 @@ its stimulus shifted in time by 0, 23, 41 and 67 ps, and keeps only a step with 
 at both corners and every offset. With 200 ps the energy bench at ss stalled at two of the four
 offsets, and every run ran only with 150 ps, 300 ps and from 500 ps upward. The steps on either side
 of 150 ps each stalled a bench at some offset, so even the chosen step has a margin of one step of the
-table. A deck with ideal level sources, 4.5 ns steps at ss, 100 ps select edges and 5 pF was reported
-to stall at 150 ps and 200 ps and to run at 100 ps and 300 ps, also with the ngspice options
-reltol=5e-3, vntol=5e-5, abstol=1e-11 and rshunt=1e11. That deck and those options were not run here.
+table. With 150 ps the sign-off's interlock bench stalled at ss on one of its 20 mismatch samples,
+which the study does not run, so the benches keep 200 ps (see "Transient maximum step", Results). A
+deck with ideal level sources, 4.5 ns steps at ss, 100 ps select edges and 5 pF was reported to stall
+at 150 ps and 200 ps and to run at 100 ps and 300 ps, also with the ngspice options reltol=5e-3,
+vntol=5e-5, abstol=1e-11 and rshunt=1e11. That deck and those options were not run here. No maximum
+step has yet been shown to protect every deck, so the stall stays a risk for decks that the project
+has not run, such as the sign-off's own decks of ugs_out4.
 
 Results
 -------

@@ -12,8 +12,7 @@ study runs every bench of ugs_drv4 on the extracted cell at both corners over a 
 steps, each with its stimulus shifted in time by several small offsets, and keeps the steps with
 which every run finished.
 
-The study chooses 150 ps. The benches still use 200 ps, because a new step changes every figure that
-the switch-width search's committed table holds, so they take it with the next run of that search.
+The study chooses 150 ps. The benches keep 200 ps (see Results).
 
 Method
 ------
@@ -75,7 +74,16 @@ internal node or a node that ngspice builds for the ``par()`` expressions of a d
 
 The smallest step with which every run ran is 150 ps, which is why the study chooses it. Note that
 the steps on either side of it, 100 ps and 200 ps, each stalled a bench at some offsets, so the
-margin is one step of the table. 300 ps also ran every run, but it read the settling miss at ss as
+margin is one step of the table.
+
+The study runs the nominal deck of each bench, and the sign-off also runs the interlock and dead time
+benches on 20 mismatch samples at each corner. With every bench at 150 ps, ``signoff run
+signoff/ugstair.toml`` on 21 December 2026 from 02:24 to 02:43 UTC stalled on sample 3 of the interlock
+bench at ss, at 41.1 ns at the dantenna's internal node, while every other sample ran. With 200 ps
+every deck of the sign-off ran (the run from 01:08 to 01:30 UTC). Neither step therefore runs every
+deck that the sign-off and the study run between them. The steps from 300 ps upward ran every deck of
+the study but were not run on the mismatch samples, and 300 ps read a settling miss above the row's
+limit at one offset. The benches keep 200 ps, with which at least the sign-off's own decks run. 300 ps also ran every run, but it read the settling miss at ss as
 0.0501 of VDDIO/4 at the 23 ps offset, above the row's limit of 0.05.
 
 Against 50 ps, the figures at 150 ps differ by 1.1 to 2.0 % in energy at tt, by 2.8 to 5.7 % in the
