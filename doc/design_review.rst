@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the release 1 plan, held before design work, gave the findings R1 to R7 and P1 to P3, a second reading of the plan and the specification added the cases S1 to S4, and the review of the driver budget, the tank plates and the sequencer rules gave D1 to D3, the review of the driver repair and the baseline gave E1 to E5, and the review of the drivers' third design and ugs_out4 gave F1 to F5. This table keeps each finding with the fix taken and the test or run that covers it. Where the part that carries the fix is not built yet, the entry says pending and names that part. Every run named here is part of ``signoff run signoff/ugstair.toml`` or ``make test``.
+The design review of the release 1 plan, held before design work, gave the findings R1 to R7 and P1 to P3, a second reading of the plan and the specification added the cases S1 to S4, and the review of the driver budget, the tank plates and the sequencer rules gave D1 to D3, the review of the driver repair and the baseline gave E1 to E5, the review of the drivers' third design and ugs_out4 gave F1 to F5, and the power-up of the three cells joined gave G1. This table keeps each finding with the fix taken and the test or run that covers it. Where the part that carries the fix is not built yet, the entry says pending and names that part. Every run named here is part of ``signoff run signoff/ugstair.toml`` or ``make test``.
 
 First review
 ------------
@@ -202,3 +202,21 @@ Review of the drivers' third design and ugs_out4
      - low
      - The plan states the ceiling for 15 pF tanks and 36.8 pJ for ugs_out4, 0.62 of the kit cell, without a claim of half.
      - The charge-sharing model (``model/stepwise.py``) gives the supply share for the tank ratio, and ``test_hand_point_four_levels_ratio_three`` in ``tests/test_model.py`` holds the share of 4/13 at c = 3 against a hand calculation. Pending: the energy bench's rows on ``ugs_out4``.
+
+Power-up of the joined cells
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - With iovdd first the shifter may hold c2p high, and iovdd ramps up to 10 ns let switches 0 and 4 conduct together.
+     - low
+     - Stated, and power_up is judged at 1 us ramps.
+     - Pending: the power-up bench on ``ugs_out4``.

@@ -8,7 +8,7 @@ Circuit
 
 c2p enters a level shifter, the subcircuit ``ugs_shift``. An inverter of ``sg13_lv_nmos`` and ``sg13_lv_pmos`` between vdd and vss takes c2p, and two ``sg13_hv_nmos`` pull-downs, one driven by c2p and one by that inverter, work against a cross-coupled pair of ``sg13_hv_pmos`` to iovdd. The shifter has no other part, so ``ugs_ref`` calls the same subcircuit and its layout generator. The lv NMOS body is on iovss, because the substrate of every Ugstair cell is tapped to iovss alone.
 
-The rest is static hv logic between iovdd and iovss. The shifted input ``up`` and its complement ``down`` drive a thermometer code of four stages, stage1 ≥ stage2 ≥ stage3 ≥ stage4. Stage i wants to be set while c2p is high and stage i-1 has been set for one step delay, or while stage i+1 has been set for one step delay. Stage 1 needs only c2p high, and stage 4 only the first term. The code can therefore grow only from the bottom and shrink only from the top, and a c2p edge in mid-sweep turns the sweep back from where it is. The logic holds no lasting state of its own. The step delays are its memory, so every code runs to 1111 while c2p is high and to 0000 while it is low, within four step delays, and the cell needs no reset pin.
+The rest is static hv logic between iovdd and iovss. The shifted input ``up`` and its complement ``down`` drive a thermometer code of four stages, stage1 ≥ stage2 ≥ stage3 ≥ stage4. Stage i wants to be set while c2p is high and stage i-1 has been set for one step delay, or while stage i+1 has been set for one step delay. Stage 1 needs only c2p high, and stage 4 only the first term. The code can therefore grow only from the bottom and shrink only from the top, and a c2p edge in mid-sweep turns the sweep back from where it is. The logic after the shifter holds no lasting state of its own. The step delays are its memory, so once vdd is up every code runs to 1111 while c2p is high and to 0000 while it is low, within four step delays, and the cell needs no reset pin. The shifter, however, is a latch while vdd is off, because neither pull-down is then driven and the cross-coupled pair keeps whichever state the iovdd ramp, leakage and mismatch leave. With iovdd up before vdd the selects can therefore sweep up to s4, and in ``ugs_out4`` the pad is then driven to iovdd until vdd comes up.
 
 Each stage drives a pair of NAND gates with the outputs ``stage`` and ``stage_b``. When the stage sets, ``stage`` rises before ``stage_b`` falls, and when it clears, ``stage_b`` rises before ``stage`` falls. The selects are
 
@@ -121,7 +121,7 @@ The figures below are from ``signoff run signoff/ugstair.toml`` on the extracted
      - at most 0
      - 0
      - 0
-   * - seq4_powerup_clear, vdd at 90 % to s0 alone (step periods)
+   * - seq4_powerup_clear, vdd at 90 % to s0 alone, with the shifter powered up on the c2p-low side (step periods)
      - at most 4
      - 2.88
      - 3.06
@@ -134,7 +134,7 @@ The figures below are from ``signoff run signoff/ugstair.toml`` on the extracted
      - 1, 1 and 0
      - 1, 1 and 0
 
-With iovdd up and vdd still down, neither pull-down of the shifter conducts. Its output then sits where iovdd's ramp leaves it, which in these runs was low at both corners, so the code was already clear when vdd rose and the second supply order reads 0. The powerup figure is that of the first order.
+seq4_powerup_clear holds only when the shifter powers up on the c2p-low side. In the second supply order of these runs it did so at both corners, so the code was already clear when vdd rose, that order reads 0 and the figures are those of the first order. When the shifter powers up on the c2p-high side with iovdd first, the selects sweep up while vdd is off, and s0 is alone only more than four step periods after vdd reaches 90 %, so the row fails in that case. The power-up bench leaves the shifter where the ramp puts it and does not run that case.
 
 The logic check holds s0 and s4 to the Verilog model at tt and ss. It does not judge s1 to s3, because it takes an output only once the model gives it both levels, and the settled model holds them low. Those three items stand in ``signoff/pending`` with a reason that starts with 'tool:', and seq4_codes_end, in which every forced code ends with s0 or s4 alone, stands in for them.
 
