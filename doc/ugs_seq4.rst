@@ -134,7 +134,7 @@ The figures below are from ``signoff run signoff/ugstair.toml`` on the extracted
      - 1, 1 and 0
      - 1, 1 and 0
 
-seq4_powerup_clear holds only when the shifter powers up on the c2p-low side. In the second supply order of these runs it did so at both corners, so the code was already clear when vdd rose, that order reads 0 and the figures are those of the first order. When the shifter powers up on the c2p-high side with iovdd first, the selects sweep up while vdd is off, and s0 is alone only more than four step periods after vdd reaches 90 %, so the row fails in that case. The power-up bench leaves the shifter where the ramp puts it and does not run that case.
+seq4_powerup_clear holds only when the shifter powers up on the c2p-low side. In the second supply order of these runs it did so at both corners, so the code was already clear when vdd rose, that order reads 0 and the figures are those of the first order. When the shifter powers up on the c2p-high side with iovdd first, s0 is alone only more than four step periods after vdd reaches 90 %, so the row fails in that case. The power-up bench leaves the shifter where the ramp puts it and does not run that case.
 
 The logic check holds s0 and s4 to the Verilog model at tt and ss. It does not judge s1 to s3, because it takes an output only once the model gives it both levels, and the settled model holds them low. Those three items stand in ``signoff/pending`` with a reason that starts with 'tool:', and seq4_codes_end, in which every forced code ends with s0 or s4 alone, stands in for them.
 
